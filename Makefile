@@ -1,7 +1,8 @@
 PYTHON := .venv/bin/python
+TOOL := .venv/bin/ondloopsizer
 CELL_PORTS := la lb sub
 
-.PHONY: all vco hbt coil rules extract test signoff clean
+.PHONY: all vco hbt coil rules extract size characterise test signoff clean
 
 all: vco
 
@@ -13,13 +14,13 @@ $(VENV): pyproject.toml
 	.venv/bin/pip install --quiet -e ".[test]"
 	touch $@
 
-vco: hbt coil rules extract
+vco: hbt coil rules extract size
 
 hbt: $(VENV)
-	$(PYTHON) -m ondloopsizer.hbt --out build/hbt
+	$(TOOL) sweep --out build/hbt
 
 coil: $(VENV)
-	$(PYTHON) -m ondloopsizer.flow coil --design designs/vco.toml --sizing build/vco/sizing.json \
+	$(TOOL) draw --design designs/vco.toml --sizing build/vco/coil.json \
 		--gds build/gds/tank_coil.gds --schematic cells/tank_coil.spice
 
 rules: coil
@@ -27,8 +28,15 @@ rules: coil
 		--report build/vco/rules.txt
 
 extract: coil
-	$(PYTHON) -m ondloopsizer.extract --gds build/gds/tank_coil.gds --schematic cells/tank_coil.spice \
+	$(TOOL) extract --gds build/gds/tank_coil.gds --schematic cells/tank_coil.spice \
 		--top tank_coil --ports "$(CELL_PORTS)" --out build/extract/tank_coil.spice --work build/extract/tank_coil
+
+size: hbt
+	$(TOOL) size --design designs/vco.toml --sweep build/hbt --out build/vco/sizing.json --schematic cells/vco.spice \
+		--work build/vco/work
+
+characterise: size
+	$(PYTHON) -m ondloopsizer.studies all --netlist cells/vco.spice --out build/studies
 
 test: $(VENV)
 	$(PYTHON) -m pytest -q

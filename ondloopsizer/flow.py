@@ -65,7 +65,7 @@ def main(argv=None):
     steps = parser.add_subparsers(dest="step", required=True)
     step = steps.add_parser("coil", help="size and draw the tank coil, and write its schematic")
     step.add_argument("--design", default=str(DESIGN))
-    step.add_argument("--sizing", default="build/vco/sizing.json")
+    step.add_argument("--sizing", default="build/vco/coil.json")
     step.add_argument("--gds", default="build/gds/tank_coil.gds")
     step.add_argument("--schematic", default="cells/tank_coil.spice")
     arguments = parser.parse_args(argv)

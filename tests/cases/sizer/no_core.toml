@@ -1,0 +1,48 @@
+# 80 GHz quadrature Colpitts VCO, default design inputs
+
+[vco]
+centre_ghz = 80.0
+vcc_v = 3.3
+vtune_min_v = 0.5
+vtune_max_v = 2.8
+load_ohm = 50.0
+tuning_pct = 12.0
+
+[tank_coil]
+shape = "square"
+turns = 1
+width_um = 4.0
+space_um = 2.0
+inductance_ph = 60.0
+
+
+[varactor]
+length_um = 0.2
+finger_um = 1.0
+window_v = [0.2, 0.6]         # gate to channel at the top and the bottom of the tuning input
+gate_feed_ohm = 20000.0
+well_feed_ohm = 10000.0
+divider_ohm = 40000.0
+
+[band]
+margin_pct = 0.6              # kept from every band limit at every corner, small-signal
+
+[star]
+feed_ohm = 300.0
+resonance_ratio = 0.85        # in-phase common-mode resonance against the lowest 2 f0
+
+[feed_coil]
+width_um = 4.0
+space_um = 2.0
+
+[bias]
+reference_ua = 250.0
+ptat_nx = 8
+pmos_w_um = 40.0
+pmos_l_um = 1.0
+pmos_ng = 8
+tail_ratio = 2
+divider_ma = 2.5
+start_ohm = 100000.0
+follower_ohm = 5000.0
+decoupling_ff = 2000.0
