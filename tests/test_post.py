@@ -100,8 +100,8 @@ def test_other_kit_devices_are_left_alone():
 
 @pytest.mark.parametrize("name, sequence, error, icore, vtune, p2", [
     ("osc_1.raw", 1, 0.0, 33.0, 0.5, -13.0103), ("osc_2.raw", -1, 2.0, 50.0, 2.8, -19.0309)])
-def test_osc_figures_by_hand(name, sequence, error, icore, vtune, p2):
-    figures = post.osc_figures(CASES / "osc" / name, post.flatten(CELLS.read_text()))
+def test_osc_figures_by_hand(waveforms, name, sequence, error, icore, vtune, p2):
+    figures = post.osc_figures(waveforms / "osc" / name, post.flatten(CELLS.read_text()))
     assert list(figures) == ["f0_ghz", "quad_err_deg", "sequence", "icore_ma", "swing_min_mv", "imbalance_db",
                              "vce_peak_v", "vbc_peak_v", "tail_vce_min_v", "vlv_peak_v", "pout_dbm", "p2_dbm",
                              "vtune_v"]
@@ -118,17 +118,17 @@ def test_osc_figures_by_hand(name, sequence, error, icore, vtune, p2):
     assert {key: figures[key] for key in PEAKS} == pytest.approx(PEAKS, abs=0.003)
 
 
-def test_missing_device_node_fails_and_names_the_device():
+def test_missing_device_node_fails_and_names_the_device(waveforms):
     with pytest.raises(MeasureError, match=r"v\(xdut\.xq0\.spare\).*xdut\.xq0\.xspare"):
-        post.osc_figures(CASES / "osc" / "osc_1.raw", post.flatten((CASES / "cells_missing.spice").read_text()))
+        post.osc_figures(waveforms / "osc" / "osc_1.raw", post.flatten((CASES / "cells_missing.spice").read_text()))
 
 
 @pytest.mark.parametrize("drop, message", [("xcore", "core npn13G2"), ("xtail", "tail npn13G2"),
                                            ("sg13_lv", "sg13_lv device")])
-def test_missing_device_group_fails(drop, message):
+def test_missing_device_group_fails(waveforms, drop, message):
     kept = [device for device in post.flatten(CELLS.read_text()) if drop not in (device.name, device.model[:7])]
     with pytest.raises(MeasureError, match=message):
-        post.osc_figures(CASES / "osc" / "osc_1.raw", kept)
+        post.osc_figures(waveforms / "osc" / "osc_1.raw", kept)
 
 
 def test_device_peaks_in_both_orders():
@@ -195,8 +195,8 @@ def test_no_raw_file_fails(tmp_path):
 
 # END TO END
 
-def test_osc_end_to_end():
-    done = run("osc", CASES / "osc", CELLS)
+def test_osc_end_to_end(waveforms):
+    done = run("osc", waveforms / "osc", CELLS)
     assert done.returncode == 0, done.stderr
     figures = printed(done.stdout)
     assert len(figures) == 26
@@ -207,16 +207,16 @@ def test_osc_end_to_end():
     assert all(text == f"{float(text):.6g}" for _, text in figures)
 
 
-def test_osc_with_a_missing_device_node_prints_nothing():
-    done = run("osc", CASES / "osc", CASES / "cells_missing.spice")
+def test_osc_with_a_missing_device_node_prints_nothing(waveforms):
+    done = run("osc", waveforms / "osc", CASES / "cells_missing.spice")
     assert done.returncode != 0
     assert done.stdout == ""
     assert "xdut.xq0.xspare" in done.stderr and "Traceback" not in done.stderr
 
 
-def test_osc_stops_at_a_truncated_raw_after_the_good_one(tmp_path):
-    shutil.copy(CASES / "osc" / "osc_1.raw", tmp_path / "osc_1.raw")
-    data = (CASES / "osc" / "osc_2.raw").read_bytes()
+def test_osc_stops_at_a_truncated_raw_after_the_good_one(tmp_path, waveforms):
+    shutil.copy(waveforms / "osc" / "osc_1.raw", tmp_path / "osc_1.raw")
+    data = (waveforms / "osc" / "osc_2.raw").read_bytes()
     (tmp_path / "osc_2.raw").write_bytes(data[:len(data) // 2])
     done = run("osc", tmp_path, CELLS)
     assert done.returncode != 0
@@ -226,17 +226,17 @@ def test_osc_stops_at_a_truncated_raw_after_the_good_one(tmp_path):
 
 @pytest.mark.parametrize("folder, netlist, message", [
     ("empty", CELLS, "no osc_N.raw"), ("osc", None, "SIGNOFF_NETLIST"), ("osc", "none.spice", "does not exist")])
-def test_osc_without_its_inputs_fails(tmp_path, folder, netlist, message):
+def test_osc_without_its_inputs_fails(tmp_path, waveforms, folder, netlist, message):
     (tmp_path / "empty").mkdir()
-    source = tmp_path / "empty" if folder == "empty" else CASES / "osc"
+    source = tmp_path / "empty" if folder == "empty" else waveforms / "osc"
     netlist = tmp_path / netlist if netlist == "none.spice" else netlist
     done = run("osc", source, netlist)
     assert done.returncode != 0 and done.stdout == ""
     assert message in done.stderr
 
 
-def test_tune_end_to_end():
-    done = run("tune", CASES / "tune")
+def test_tune_end_to_end(waveforms):
+    done = run("tune", waveforms / "tune")
     assert done.returncode == 0, done.stderr
     figures = {name: float(text) for name, text in printed(done.stdout)}
     assert figures == pytest.approx({"f_min_ghz": 76, "f_max_ghz": 84, "range_pct": 10, "kvco_ghz_per_v": 8 / 2.3},
@@ -244,8 +244,8 @@ def test_tune_end_to_end():
 
 
 @pytest.mark.parametrize("keep", ["tune_1.raw", "tune_2.raw"])
-def test_tune_with_one_raw_missing_fails(tmp_path, keep):
-    shutil.copy(CASES / "tune" / keep, tmp_path / keep)
+def test_tune_with_one_raw_missing_fails(tmp_path, waveforms, keep):
+    shutil.copy(waveforms / "tune" / keep, tmp_path / keep)
     done = run("tune", tmp_path)
     assert done.returncode != 0 and done.stdout == ""
     assert "does not exist" in done.stderr

@@ -12,8 +12,8 @@ LOADS = ["v(load0)", "v(load90)", "v(load180)", "v(load270)"]
 PERIOD = 12.5e-12
 
 
-def measured(name):
-    time, vectors = waveform.read(CASES / name, LOADS)
+def measured(path):
+    time, vectors = waveform.read(path, LOADS)
     return waveform.oscillation(time, [vectors[load] for load in LOADS])
 
 
@@ -39,8 +39,8 @@ def record(periods_before, periods_after=None, step=0.1e-12, second_period=PERIO
 
 # READING
 
-def test_read_gives_the_time_and_the_named_vectors():
-    time, vectors = waveform.read(CASES / "plus.raw", ["V(LOAD0)", "v(load90)"])
+def test_read_gives_the_time_and_the_named_vectors(waveforms):
+    time, vectors = waveform.read(waveforms / "plus.raw", ["V(LOAD0)", "v(load90)"])
     assert set(vectors) == {"V(LOAD0)", "v(load90)"}
     assert time.size == vectors["V(LOAD0)"].size > 1000
     assert time[0] == pytest.approx(0.545e-9, abs=1e-12) and time[-1] == pytest.approx(1.1e-9)
@@ -52,8 +52,8 @@ def test_missing_raw_fails(tmp_path):
         waveform.read(tmp_path / "osc_1.raw", LOADS)
 
 
-def test_raw_cut_in_half_fails(tmp_path):
-    data = (CASES / "plus.raw").read_bytes()
+def test_raw_cut_in_half_fails(tmp_path, waveforms):
+    data = (waveforms / "plus.raw").read_bytes()
     (tmp_path / "half.raw").write_bytes(data[:len(data) // 2])
     with pytest.raises(MeasureError, match="cannot be read"):
         waveform.read(tmp_path / "half.raw", LOADS)
@@ -66,9 +66,9 @@ def test_garbled_raw_fails(tmp_path, content):
         waveform.read(tmp_path / "garbled.raw", LOADS)
 
 
-def test_missing_vector_fails_and_names_it():
+def test_missing_vector_fails_and_names_it(waveforms):
     with pytest.raises(waveform.MissingVector, match=r"v\(load45\)") as caught:
-        waveform.read(CASES / "plus.raw", ["v(load0)", "v(load45)"])
+        waveform.read(waveforms / "plus.raw", ["v(load0)", "v(load45)"])
     assert caught.value.names == ["v(load45)"]
 
 
@@ -77,19 +77,19 @@ def test_missing_vector_fails_and_names_it():
 @pytest.mark.parametrize("deck, raw", [("quadrature.sp", "minus_31.raw"), ("edges.sp", "falling.raw"),
                                        ("settle.sp", "drifting.raw"), ("osc/osc.sp", "osc/osc_2.raw"),
                                        ("tune/tune.sp", "tune/tune_1.raw")])
-def test_committed_raw_matches_its_deck(tmp_path, deck, raw):
+def test_raw_matches_its_deck_run_by_the_project(tmp_path, waveforms, deck, raw):
     source = CASES / deck
     assert source.read_text().startswith("* generator of")
     ngspice.run(source.read_text(), tmp_path, name=source.stem)
     names = ["v(load0)", "v(load90)"]
-    time, vectors = waveform.read(CASES / raw, names)
+    time, vectors = waveform.read(waveforms / raw, names)
     again_time, again = waveform.read(tmp_path / Path(raw).name, names)
     assert np.allclose(time, again_time, rtol=0, atol=1e-18)
     assert all(np.allclose(vectors[name], again[name], rtol=0, atol=1e-9) for name in names)
 
 
-def test_raw_cases_stay_small():
-    assert all(path.stat().st_size < 200_000 for path in CASES.rglob("*.raw"))
+def test_raw_cases_stay_small(waveforms):
+    assert all(path.stat().st_size < 200_000 for path in waveforms.rglob("*.raw"))
 
 
 # CROSSINGS
@@ -143,8 +143,8 @@ def test_error_is_the_worst_step_and_unsigned():
 
 
 @pytest.mark.parametrize("name, sequence", [("plus.raw", 1), ("minus.raw", -1)])
-def test_raw_quadrature_in_both_sequences(name, sequence):
-    found = measured(name)
+def test_raw_quadrature_in_both_sequences(waveforms, name, sequence):
+    found = measured(waveforms / name)
     assert found.frequency == pytest.approx(80e9, rel=1e-6)
     assert found.sequence == sequence
     assert found.error == pytest.approx(0, abs=0.05)
@@ -154,23 +154,23 @@ def test_raw_quadrature_in_both_sequences(name, sequence):
 # The interpolation of 25 samples a period reads about 0.03 degrees high in these cases.
 @pytest.mark.parametrize("name, sequence, error", [("plus_29.raw", 1, 2.9), ("plus_31.raw", 1, 3.1),
                                                    ("minus_29.raw", -1, 2.9), ("minus_31.raw", -1, 3.1)])
-def test_quadrature_error_either_side_of_3_degrees(name, sequence, error):
-    found = measured(name)
+def test_quadrature_error_either_side_of_3_degrees(waveforms, name, sequence, error):
+    found = measured(waveforms / name)
     assert found.sequence == sequence
     assert found.error == pytest.approx(error, abs=0.05)
     assert (found.error < 3) == (error < 3)
 
 
-def test_rising_edges_out_of_quadrature_fail_where_falling_edges_pass():
-    time, vectors = waveform.read(CASES / "falling.raw", LOADS)
+def test_rising_edges_out_of_quadrature_fail_where_falling_edges_pass(waveforms):
+    time, vectors = waveform.read(waveforms / "falling.raw", LOADS)
     rising = waveform.oscillation(time, [vectors[load] for load in LOADS])
     falling = waveform.oscillation(time, [-vectors[load] for load in LOADS])
     assert rising.error == pytest.approx(9.2, abs=0.1)
     assert falling.error < 1
 
 
-def test_inverted_output_is_far_from_quadrature():
-    found = measured("inverted.raw")
+def test_inverted_output_is_far_from_quadrature(waveforms):
+    found = measured(waveforms / "inverted.raw")
     assert found.lags[0] == pytest.approx(270, abs=0.1)
     assert found.error == pytest.approx(180, abs=0.1)
 
@@ -256,9 +256,9 @@ def test_quadrature_change_between_halves(lag, fails):
 
 @pytest.mark.parametrize("name, message", [("growing.raw", "amplitude of out0 moves"),
                                            ("drifting.raw", "period moves")])
-def test_run_that_never_settled_fails(name, message):
+def test_run_that_never_settled_fails(waveforms, name, message):
     with pytest.raises(MeasureError, match=message):
-        measured(name)
+        measured(waveforms / name)
 
 
 # HARMONICS AND POWER
@@ -273,8 +273,8 @@ def test_peak_and_rms_differ_by_a_factor_of_two_in_power():
     assert waveform.power_dbm(0.2, 100) - waveform.power_dbm(0.2, 50) == pytest.approx(-10 * math.log10(2))
 
 
-def test_raw_sine_reads_its_peak_and_its_power():
-    time, vectors = waveform.read(CASES / "plus.raw", LOADS)
+def test_raw_sine_reads_its_peak_and_its_power(waveforms):
+    time, vectors = waveform.read(waveforms / "plus.raw", LOADS)
     found = waveform.oscillation(time, [vectors[load] for load in LOADS])
     peak = waveform.harmonic(time, vectors["v(load0)"], found.bounds, 1)
     assert peak == pytest.approx(0.2, rel=1e-4)
@@ -306,8 +306,8 @@ def test_harmonic_outside_the_data_fails():
 # WORST OF
 
 @pytest.mark.parametrize("name, smallest, largest", [("unequal_90.raw", 1, 3), ("unequal_270.raw", 3, 1)])
-def test_smallest_and_largest_output_in_both_orders(name, smallest, largest):
-    amplitudes = measured(name).amplitudes
+def test_smallest_and_largest_output_in_both_orders(waveforms, name, smallest, largest):
+    amplitudes = measured(waveforms / name).amplitudes
     assert waveform.smallest(amplitudes) == pytest.approx(0.18, rel=1e-4)
     assert waveform.largest(amplitudes) == pytest.approx(0.22, rel=1e-4)
     assert amplitudes.index(waveform.smallest(amplitudes)) == smallest
