@@ -305,13 +305,18 @@ def run_osc():
     if not netlist.is_file():
         raise MeasureError(f"{netlist} does not exist")
     devices = flatten(netlist.read_text())
+    # Every run is measured, so that a run that fails does not hide the others in the log; any failure still fails.
+    failures = []
     for path in indexed(folder, "osc"):
         try:
             figures = checked(osc_figures(path, devices), path.name)
         except MeasureError as error:
-            raise MeasureError(f"{path.name}: {error}") from None
+            failures.append(f"{path.name}: {error}")
+            continue
         sys.stdout.write(lines(figures))
         sys.stdout.flush()
+    if failures:
+        raise MeasureError("; ".join(failures))
 
 
 def run_tune():

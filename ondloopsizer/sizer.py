@@ -41,7 +41,7 @@ SECTIONS = {
     "star": ("feed_ohm", "resonance_ratio"),
     "feed_coil": ("width_um", "space_um"),
     "bias": ("reference_ua", "ptat_nx", "pmos_w_um", "pmos_l_um", "pmos_ng", "tail_ratio", "divider_ma", "start_ohm",
-             "follower_ohm", "decoupling_ff"),
+             "cascode_w_um", "cascode_l_um", "cascode_ng", "decoupling_ff"),
 }
 
 
@@ -146,7 +146,6 @@ def assemble(design, sizing):
         "ptat": resistor(values["ptat_ohm"], 4.0),
         "start": resistor(bias["start_ohm"], 0.5),
         "mirror": resistor(values["mirror_ohm"], 4.0),
-        "follower": resistor(bias["follower_ohm"], 0.5),
         "decoupling": capacitor(bias["decoupling_ff"]),
         "divider_top": resistor(values["divider_top_ohm"], 4.0),
         "divider_mid": resistor(values["divider_mid_ohm"], 4.0),
@@ -161,6 +160,7 @@ def assemble(design, sizing):
     }
     sizing["varactor"] = varactor_device(values["varactor_w_um"], design)
     sizing["bias"] = {"pmos": {"w_um": bias["pmos_w_um"], "l_um": bias["pmos_l_um"], "ng": bias["pmos_ng"]},
+                      "cascode": {"w_um": bias["cascode_w_um"], "l_um": bias["cascode_l_um"], "ng": bias["cascode_ng"]},
                       "tail_ratio": bias["tail_ratio"], "ptat_nx": bias["ptat_nx"]}
     return sizing
 
@@ -200,7 +200,8 @@ def operating_point(bench, sizing, corner, vtune=1.65):
               "icc": "-i(vvcc)", "vcb": "v(xdut.vcb)", "vs": "v(xdut.s)", "vsref": "v(xdut.sref)",
               "vbase": "v(xdut.base0)", "vemit": "v(xdut.xq0.emit)", "vcoll": "v(xdut.xq0.coll)",
               "vtaile": "v(xdut.xq0.tail_e)", "vout": "v(out0)", "vp160": "v(out160p)",
-              "vgate": "v(xdut.xq0.gate)", "vwell": "v(xdut.xq0.local_well)"}
+              "vgate": "v(xdut.xq0.gate)", "vwell": "v(xdut.xq0.local_well)",
+              "ptat_vce": "v(xdut.xbias.cb) - v(xdut.xbias.eb)", "mirror_vce": "v(xdut.tb) - v(xdut.xbias.tme)"}
     lines = "\n".join(f'let op_{name} = {vector}\necho "op_{name} = $&op_{name}"' for name, vector in probes.items())
     log, _ = bench.run("op", schematic.netlist(sizing, "sizer bench"), corner, f".control\nop\n{lines}\n.endc", vtune)
     found = {name[3:]: value for name, value in ngspice.figures(log).items() if name.startswith("op_")}
@@ -412,15 +413,16 @@ def star_impedance(bench, sizing, corner, vtune, frequencies):
         raise SizingError(f"the star run at {corner} lacks {missing}") from None
 
 
-def star_capacitor(design, sizing, f0_lowest_hz):
-    """S capacitor that puts the in-phase common-mode resonance at resonance_ratio of the lowest 2 f0.
+def star_capacitor(design, sizing, harmonic_hz):
+    """S capacitor that puts the in-phase common-mode resonance at resonance_ratio of the second harmonic.
 
     In the in-phase state the two coils of a pair (L/2) and half the S capacitor form a series branch from the
-    bases, shunted by the base capacitance of the pair. Its parallel resonance sits at
-    w^2 = (2 / L) (2 / Cs + 1 / (2 Cb)), which the capacitor places below the band's second harmonic."""
+    bases, shunted by the common-mode capacitance of the pair's bases (2 Cb). Its parallel resonance sits at
+    w^2 = (2 / L) (2 / Cs + 1 / (2 Cb)). Near it the in-phase mode sees a high, lossy impedance at its second
+    harmonic, while the quadrature state leaves S at rest."""
     inductance = sizing["tank_coil"]["leff_ph"] * 1e-12
     base = sizing["values"]["base_cm_ff"] * 1e-15
-    omega = 2 * math.pi * design["star"]["resonance_ratio"] * 2 * f0_lowest_hz
+    omega = 2 * math.pi * design["star"]["resonance_ratio"] * harmonic_hz
     inverse = omega ** 2 * inductance / 2 - 1 / (2 * base)
     if inverse <= 0:
         raise SizingError(f"no S capacitor brings the in-phase resonance down to {omega / 2 / math.pi / 1e9:.1f} GHz")
@@ -486,13 +488,14 @@ def headroom(op, sizing, corner):
             "tail_vce_peak_v": max(s["tail_vce_peak_v"] for s in swings),
             "core_vce_peak_v": max(s["core_vce_peak_v"] for s in swings),
             "cascode_vce_peak_v": max(s["cascode_vce_peak_v"] for s in swings),
-            "vbc_peak_v": max(s["vbc_peak_v"] for s in swings)}
+            "vbc_peak_v": max(s["vbc_peak_v"] for s in swings),
+            "bias_vce_v": max(op["ptat_vce"], op["mirror_vce"])}
 
 
 def check_headroom(rows):
     faults = []
     for row in rows:
-        for name in ("tail_vce_peak_v", "core_vce_peak_v", "cascode_vce_peak_v"):
+        for name in ("tail_vce_peak_v", "core_vce_peak_v", "cascode_vce_peak_v", "bias_vce_v"):
             if not row[name] < BREAKDOWN_V:
                 faults.append(f"{name[:-2]} {row[name]:.3f} V at {row['corner']} reaches the {BREAKDOWN_V} V breakdown row")
         if not row["tail_vce_least_v"] > TAIL_SATURATION_V:
@@ -561,9 +564,10 @@ def size(design_path, sweep_folder, work):
     sizing["band"] = band
 
     # Step 7: star termination and 160 GHz feeds
-    lowest = min(band["frequencies_ghz"][c]["low"] for c in band["frequencies_ghz"]) * 1e9
-    sizing["values"]["base_cm_ff"] = round(base_common_mode(bench, sizing, 2 * lowest, vco["vtune_min_v"]), 3)
-    sizing["values"]["star_ff"] = round(star_capacitor(design, sizing, lowest), 3)
+    tt = band["frequencies_ghz"]["tt"]
+    harmonic = 2 * math.sqrt(tt["low"] * tt["high"]) * 1e9
+    sizing["values"]["base_cm_ff"] = round(base_common_mode(bench, sizing, harmonic, vco["vtune_min_v"]), 3)
+    sizing["values"]["star_ff"] = round(star_capacitor(design, sizing, harmonic), 3)
     assemble(design, sizing)
     node = node_capacitance(bench, sizing, "out160p", 2 * centre)
     feed = schematic.feed_coil(1e12 / ((2 * math.pi * 2 * centre) ** 2 * node * 1e-15), 2 * centre,
@@ -573,6 +577,7 @@ def size(design_path, sweep_folder, work):
     op = calibrate(bench, design, sizing)
     harmonics = [2 * centre, 4 * centre]
     sizing["star"] = {"capacitor_ff": sizing["parts"]["star"]["ff"], "feed_ohm": design["star"]["feed_ohm"],
+                      "harmonic_ghz": round(harmonic / 1e9, 3), "base_cm_ff": sizing["values"]["base_cm_ff"],
                       "impedance_ohm": {f"{f / 1e9:g}_ghz": [round(z.real, 3), round(z.imag, 3)]
                                         for f, z in zip(harmonics, star_impedance(bench, sizing, "tt", 1.65, harmonics))}}
 

@@ -214,7 +214,7 @@ def test_osc_with_a_missing_device_node_prints_nothing(waveforms):
     assert "xdut.xq0.xspare" in done.stderr and "Traceback" not in done.stderr
 
 
-def test_osc_stops_at_a_truncated_raw_after_the_good_one(tmp_path, waveforms):
+def test_osc_fails_on_a_truncated_raw_after_the_good_one(tmp_path, waveforms):
     shutil.copy(waveforms / "osc" / "osc_1.raw", tmp_path / "osc_1.raw")
     data = (waveforms / "osc" / "osc_2.raw").read_bytes()
     (tmp_path / "osc_2.raw").write_bytes(data[:len(data) // 2])
@@ -222,6 +222,16 @@ def test_osc_stops_at_a_truncated_raw_after_the_good_one(tmp_path, waveforms):
     assert done.returncode != 0
     assert len(printed(done.stdout)) == 13
     assert "osc_2.raw" in done.stderr and "Traceback" not in done.stderr
+
+
+def test_osc_measures_the_good_raw_after_a_truncated_one_and_still_fails(tmp_path, waveforms):
+    data = (waveforms / "osc" / "osc_1.raw").read_bytes()
+    (tmp_path / "osc_1.raw").write_bytes(data[:len(data) // 2])
+    shutil.copy(waveforms / "osc" / "osc_2.raw", tmp_path / "osc_2.raw")
+    done = run("osc", tmp_path, CELLS)
+    assert done.returncode != 0
+    assert len(printed(done.stdout)) == 13
+    assert "osc_1.raw" in done.stderr and "Traceback" not in done.stderr
 
 
 @pytest.mark.parametrize("folder, netlist, message", [

@@ -19,7 +19,7 @@ inductance_ph = 60.0
 branch_ma = 6.0               # tail current of one quarter at tt
 peak_ft_fraction = 0.93       # every HBT keeps at least this share of the peak fT
 c2_over_c1 = 0.9              # C2 against the core's base-emitter capacitance at tt
-cascode_base_drop_v = 0.45    # VCC less the cascode base, at tt
+cascode_base_drop_v = 0.55    # VCC less the cascode base, at tt
 star_drop_v = 1.5             # VCC less the star centre, at tt
 load_drop_v = 0.3
 degeneration_v = 0.1
@@ -53,5 +53,7 @@ pmos_ng = 8
 tail_ratio = 2
 divider_ma = 2.5
 start_ohm = 100000.0
-follower_ohm = 5000.0
+cascode_w_um = 10.0
+cascode_l_um = 0.5
+cascode_ng = 2
 decoupling_ff = 2000.0

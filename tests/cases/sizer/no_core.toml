@@ -44,5 +44,7 @@ pmos_ng = 8
 tail_ratio = 2
 divider_ma = 2.5
 start_ohm = 100000.0
-follower_ohm = 5000.0
+cascode_w_um = 10.0
+cascode_l_um = 0.5
+cascode_ng = 2
 decoupling_ff = 2000.0
