@@ -31,7 +31,7 @@ ikick3 0 xdut.base3 pulse(0 1m 15.0694p 0.5p 0.5p 1p 1)
 .control
 alterparam vtune = 1.65
 reset
-tran 0.1p 6n 5.3n 0.1p
+tran 0.05p 6n 5.3n 0.05p
 write osc_1.raw
 .endc
 .end

@@ -31,11 +31,11 @@ ikick3 0 xdut.base3 pulse(0 1m 15.0694p 0.5p 0.5p 1p 1)
 .control
 alterparam vtune = 0.5
 reset
-tran 0.1p 6n 5.3n 0.1p
+tran 0.05p 6n 5.3n 0.05p
 write tune_1.raw
 alterparam vtune = 2.8
 reset
-tran 0.1p 6n 5.3n 0.1p
+tran 0.05p 6n 5.3n 0.05p
 write tune_2.raw
 .endc
 .end

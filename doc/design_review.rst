@@ -4,13 +4,16 @@ Design review
 The plan was reviewed once before any design work. Three reviewers who had no
 part in it got only the requirements and the plan, and each hunted one kind of
 failure across the whole design (ordinary operation, limits and error cases, or
-the budgets). A later change to the architecture gets the same kind of review
-from one outside reviewer, who sees only the requirements and the changed plan.
-Every finding becomes a row of the table below, and rows from later reviews
-are appended to it, numbered on from 11. Row 11 came from the second
-inductance method of the coil model, not from a review, and has no fix in the
-plan yet. The last column names the test or run that covers each finding, and
-for those not built yet the pending rows that carry the work.
+the budgets). After a prototype of the core, one outside reviewer got the
+requirements and the changed plan (rows 12 to 20). A later change to the
+architecture gets the same kind of review from one outside reviewer, who sees
+only the requirements and the changed plan. Every finding becomes a row of the
+table below, numbered on. Row 11 came from the second inductance method of the
+coil model, and rows 21 on come from the design of the quadrature core on its
+schematic and its review. The last column names the test or run that covers
+each finding, and for those not built yet the pending rows that carry the work.
+Runs named "signoff spec run" are ``signoff run signoff/vco.toml --only spec``
+on the committed schematic; their figures are in the VCO note.
 
 .. list-table::
    :header-rows: 1
@@ -27,26 +30,29 @@ for those not built yet the pending rows that carry the work.
        reaches 1.67 V at fast_cold, over the breakdown row before any swing.
      - The star centre and the cascode bases are referred to VCC, and the
        headroom table holds at 3.135 and 3.465 V with corner Vbe.
-     - Breakdown row at every corner and tuning voltage, and a sizer test of
-       the headroom table. Not built yet (``vco:spec:breakdown``,
-       ``todo:headroom_check``).
+     - The breakdown row of the signoff spec run at three corners and three
+       tuning voltages (schematic), and the sizer's headroom check with its
+       tests in ``tests/test_sizer.py`` (a peak just past 1.6 V at either
+       corner fails). The extracted item waits for the layout
+       (``vco:spec:breakdown``).
    * - 2
      - medium
      - A core Vce of 0.9 V under a 0.62 V base swing forward-biases the
        base-collector junction at the current peak, where fT collapses.
      - The core Vce is raised to 1.1 V, the base swing is held to 0.45 V, and
        the osc bench prints the peak base-collector voltage.
-     - ``vbc_peak_v`` of the osc bench at every corner, quoted in the
-       datasheet. Not built yet (``todo:osc_bench``).
+     - ``vbc_peak_v`` of the osc bench at every corner, quoted in the VCO
+       note. Row 23 lowers the core Vce again and states the cost.
    * - 3
      - high
      - An sg13_hv tail for 7 mA at 0.25 V puts about 145 fF on the emitter,
        which drops the start-up ratio below 1 at slow_hot, and DC gm hid it.
      - An npn13G2 tail biased from an sg13_hv mirror, and start-up from a
        simulated 80 GHz one-port at slow_hot with a ratio of at least 2.
-     - Start-up bench in the sizer's tests, and the tune rows at slow_hot.
-       Not built yet (``todo:startup_bench``, ``todo:tune_bench``,
-       ``vco:spec:f_min``, ``vco:spec:f_max``).
+     - The sizer's start-up check at slow_hot at both tuning ends (``make
+       vco``), its tests in ``tests/test_sizer.py`` (1.99 fails, 2.0 passes,
+       worst of two in both orders), and the tune rows at slow_hot in the
+       signoff spec run.
    * - 4
      - high
      - A varactor gate at mid-rail with its body on the substrate overstresses
@@ -54,30 +60,29 @@ for those not built yet the pending rows that carry the work.
      - A divided tuning input, an AC-coupled gate biased mid-window, the body
        tied to source and drain in an isolated well, and osc at all three
        tuning voltages, counting every gate terminal.
-     - Thin-oxide row at every corner and all three tuning voltages. Not built
-       yet (``vco:spec:thin_oxide``, ``todo:osc_bench``).
+     - The thin-oxide row of the signoff spec run at three corners and three
+       tuning voltages (``vlv_peak_v`` counts gate to source, drain and body of
+       every sg13_lv device), and ``tests/test_post.py``.
    * - 5
      - high
      - Pair B settles as readily with out90 leading as lagging, so a run in
        the other sequence showed 180 degrees of quadrature error.
      - The error is taken in the sequence that the run settled in, the
        sequence is printed, and the datasheet states that start-up sets it.
-     - Unit tests of the quadrature measure in both sequences and just past 3
-       degrees, and osc runs kicked each way. Not built yet
-       (``vco:spec:quadrature``, ``vco:spec:quadrature_mc``,
-       ``todo:osc_bench``, ``todo:mc_bench``).
+     - ``tests/test_waveform.py`` (both sequences, 2.9 and 3.1 degrees in
+       each, an inverted output, rising against falling edges) and the mode
+       study of the VCO note, which starts the pairs in phase in both kick
+       orders.
    * - 6
      - high
      - The npn13G2 model scales with Nx alone, so a halved le changes nothing
        and a halved cascode Nx moves no specification row reliably.
-     - The fault halves Nx of one cascode, its swing and f_min entries stay
+     - The fault halves Nx of one cascode, its swing and balance entries stay
        as a listed miss when not caught, and a current-density check of every
-       HBT against its peak-fT band is the catch that does not rely on margins.
-     - ``[[fault]]`` entries on spec:swing and spec:f_min, and a command fault
-       on the density check, which needs the HBT sweep (built, in
-       ``ondloopsizer/hbt.py`` and ``tests/test_hbt.py``) and the sizing (not
-       built). Not built yet (``todo:fault_half_cascode``,
-       ``todo:density_check``, ``vco:spec:swing``, ``vco:spec:f_min``).
+       HBT against its band is the catch that does not rely on margins.
+     - Not built yet (``todo:fault_half_cascode``, ``todo:density_check``).
+       The sizer now sets each HBT's band (``core.band_ma_per_emitter`` of
+       ``build/vco/sizing.json``) for that check to read.
    * - 7
      - medium
      - A TopMetal2 strap inside a coil's IND marker is merged into the coil
@@ -85,10 +90,9 @@ for those not built yet the pending rows that carry the work.
      - The LVS fault's strap crosses the feed lines outside the marker, and
        the layout rule script checks that the metal inside each marker is
        exactly the modelled ring.
-     - Partly covered today by the coil rule script
-       (``ondloopsizer/layout/coilrules.py``) and its strap test in
-       ``tests/test_coilrules.py``. The ``[[fault]]`` entries on lvs and on
-       the rule script are not built yet (``todo:fault_strap_outside_marker``,
+     - Partly covered by the coil rule script and its strap test in
+       ``tests/test_coilrules.py``. The ``[[fault]]`` entries are not built
+       yet (``todo:fault_strap_outside_marker``,
        ``todo:fault_strap_inside_marker``).
    * - 8
      - medium
@@ -96,19 +100,16 @@ for those not built yet the pending rows that carry the work.
        both extreme corners, and a loop bench with one tuning curve hid it.
      - Two binding rows hold 80 GHz with 1 GHz to spare at every corner, and
        the loop bench fails when any of the five corners lacks a tuning curve.
-     - Target rows, the lock row at five corners, and a test that a missing
-       corner fails. Not built yet (``vco:spec:target_low``,
-       ``vco:spec:target_high``, ``vco:spec:tuning_range``,
-       ``cp:spec:lock``, ``todo:tune_bench``, ``todo:loop_bench``).
+     - The target rows of the signoff spec run (schematic). The lock row and
+       the missing-corner test are not built yet (``cp:spec:lock``,
+       ``todo:loop_bench``).
    * - 9
      - medium
      - Read on a single output ten periods after an injection, the ISF is
        several dB off because the pairs are still sharing the phase step.
      - The ISF takes the shift of the mean phase of the four outputs, and the
        long form checks that the difference between the pairs has decayed.
-     - ISF test on the reference LC oscillator, and the decay check in the
-       characterisation report. Not built yet (``vco:spec:phase_noise``,
-       ``todo:pnoise_bench``).
+     - Not built yet (``vco:spec:phase_noise``, ``todo:pnoise_bench``).
    * - 10
      - high
      - At 0.89 core-minutes a transient, the mismatch samples, an ISF run per
@@ -116,16 +117,98 @@ for those not built yet the pending rows that carry the work.
      - Injections of a node class share one run, mismatch runs at one tuning
        voltage, only the named faults get entries, and an overrun cuts periods
        of the short forms, never corners or samples.
-     - Step times printed by ``.ci/run`` on every run (built). The total
-       against 60 minutes on 2 cores can be measured only once the benches
-       exist. Not built yet (``todo:ci_budget``).
+     - Step times printed by ``.ci/run`` on every run. The schematic benches
+       are measured; extraction, pnoise and the faults are not built
+       (``todo:ci_budget``).
    * - 11
      - high
      - The tank coil is sized to 60 pH by the current-sheet expression, but
        the Greenhouse sum of the drawn coil, with its feed gap and the 3 um
        of TopMetal2, gives 44.8 pH, which would put the tank about 16% high.
-     - None yet. The coil stays sized by the current sheet, as the plan says,
-       until a field solution or a measured coil settles which method holds.
-     - The method comparison of ``python -m ondloopsizer.spiral --methods``
-       in ``doc/spiral.md``, and the expected failures of
-       ``tests/test_spiral.py``. Open (``todo:coil_inductance``).
+     - The changed plan keeps the current sheet as the model of record, the
+       sizer prints the Greenhouse value beside it, and the datasheet gives
+       the band with the Greenhouse coil as a stated model risk.
+     - The sizer's report, the Greenhouse study of the VCO note, and the
+       expected failures of ``tests/test_spiral.py``, which stay as listed
+       misses.
+   * - 12
+     - high
+     - With 150 fF at S the pairs settled in quadrature at tt and fast_cold
+       but drifted towards in phase at slow_hot, and with 50 to 100 fF they
+       locked in phase. The S capacitor was chosen by no rule.
+     - The sizer designs the S termination from the common-mode network at
+       2 f0 and 4 f0, with a resistive part at 2 f0 that damps the in-phase
+       mode at every corner and tuning voltage.
+     - The sizer's star step (impedance at 2 f0 and 4 f0 printed, capacitor
+       from the in-phase resonance, row 21), the quadrature row of the
+       signoff spec run at three corners and three tuning voltages, and the
+       mode study of the VCO note.
+   * - 13
+     - high
+     - A low impedance from XA or XB to ground at f0 made each quarter a
+       single-ended Colpitts, with the pairs at 0 or 180 degrees.
+     - XA and XB float at f0, and the 160 GHz output is collected behind the
+       cascodes at the common node of each pair's collector loads.
+     - The schematic (2 kohm rppd feeds of XA and XB, nothing else on them),
+       the quadrature rows and ``p2_dbm`` of the signoff spec run.
+   * - 14
+     - high
+     - The tail reached 1.69 V of Vce at fast_cold, and the varactor gate
+       reached 1.63 V at the top of the tuning line.
+     - Every HBT's resting Vce plus its swing is held under 1.6 V at
+       fast_cold, and the varactor's DC window is capped below 1.32 V less
+       its swing.
+     - The breakdown and thin-oxide rows of the signoff spec run, and the
+       sizer's headroom check (rows 22 and 23).
+   * - 15
+     - medium
+     - The corners moved f0 by -6.4% and +2.3%, and 10.3% of tuning does not
+       hold 79 to 81 GHz at every corner.
+     - The band needs at least 11.4% at tt, and the sizer places it from its
+       own measured corner spread.
+     - The sizer's band step (targets from the spread of its own transients,
+       tests of ``band_targets`` in ``tests/test_sizer.py``) and the four band
+       rows of the signoff spec run. Row 24 narrows the spread instead of
+       widening the band.
+   * - 16
+     - medium
+     - A 5 ns transient costs 17 s and settles the quadrature in 1.5 to
+       2.5 ns, and the HBT's thermal time constant is about 5 ns.
+     - Short forms of at least 5.5 ns, started near the wanted state, the
+       time step set by the time-step study, and 0.7 core-minutes per
+       extracted transient as the budget.
+     - The benches run 6 ns at a 0.1 ps maximum step. The time-step study of
+       the VCO note. CI step times in the closing note of each submission.
+   * - 17
+     - high
+     - A degeneration that takes the supply step needs three to four times
+       the current, and the tail had no room for its own Vce at slow_hot.
+     - The tail current is held constant over supply, the degeneration drop
+       is at most 0.1 V, and the osc bench prints the tail's least Vce.
+     - ``tail_vce_min_v`` of the osc bench, the core_current and breakdown
+       rows, and the sizer's headroom check (tail under 0.3 V fails).
+   * - 18
+     - high
+     - A 0.9 V window in the middle of the varactor's 0.4 to 1.3 V range put
+       1.70 V across the gate under swing, and a plain divider cannot move
+       the window.
+     - The DC window is capped at 1.32 V less the gate swing, and the input
+       is mapped onto it by a divider and an offset from the well's bias.
+     - The thin-oxide and tuning-range rows of the signoff spec run, and the
+       tuning-map test in ``tests/test_sizer.py``. Row 24 moves the window.
+   * - 19
+     - medium
+     - The pair's 160 GHz node had no DC feed that fits the headroom.
+     - Each 160 GHz node is fed from VCC by a coil of our own that resonates
+       with the node near 2 f0.
+     - The feed coils of the schematic, sized by the sizer from the node's
+       capacitance at 2 f0, and ``p2_dbm`` of the signoff spec run. Their
+       layout, rule script and LVS are not built (``todo:feed_coil_layout``).
+   * - 20
+     - high
+     - The CI budget did not close once fault builds and the tuning curves at
+       five corners were counted.
+     - One patched build for the cascode fault, tuning curves made by
+       ``make characterise``, and a plan of about 52 minutes.
+     - CI step times in the closing note of each submission
+       (``todo:ci_budget``).

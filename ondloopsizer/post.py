@@ -26,6 +26,7 @@ TERMINALS = {"npn13g2": ("c", "b", "e", "bn"), "sg13_lv_nmos": ("d", "g", "s", "
              "sg13_lv_pmos": ("d", "g", "s", "b")}
 QUARTER = "vco_quarter"
 CORE, TAIL = "xcore", "xtail"
+PART = re.compile(r"^(x[a-z]+)(?:_\d+)?$")  # a device drawn as parallel parts keeps its role: xcore_1, xcore_2
 
 # Subcircuits of the kit and our own coil model that the flattening may leave alone
 OTHER_DEVICES = {
@@ -136,6 +137,11 @@ def parse(text):
     return cells, globals_
 
 
+def role(name):
+    match = PART.match(name.lower())
+    return match.group(1) if match else name.lower()
+
+
 def flatten(text, top=TOP, nets=DECK_NETS, prefix="xdut"):
     """Every npn13G2 and sg13_lv device under the top cell, with the raw names of its nodes."""
     cells, globals_ = parse(text)
@@ -199,8 +205,8 @@ def device_peaks(devices, vectors, samples):
         return voltage(vectors, device.nodes[a], samples) - voltage(vectors, device.nodes[b], samples)
 
     hbts = [device for device in devices if device.model == HBT]
-    cores = [device for device in hbts if device.cell == QUARTER and device.name == CORE]
-    tails = [device for device in hbts if device.cell == QUARTER and device.name == TAIL]
+    cores = [device for device in hbts if device.cell == QUARTER and role(device.name) == CORE]
+    tails = [device for device in hbts if device.cell == QUARTER and role(device.name) == TAIL]
     thin = [device for device in devices if device.model in THIN_OXIDE]
     for group, what in ((hbts, "npn13G2"), (cores, f"core npn13G2 ({CORE} in {QUARTER})"),
                         (tails, f"tail npn13G2 ({TAIL} in {QUARTER})"), (thin, "sg13_lv device")):

@@ -205,6 +205,8 @@ def operating_point(bench, sizing, corner, vtune=1.65):
     lines = "\n".join(f'let op_{name} = {vector}\necho "op_{name} = $&op_{name}"' for name, vector in probes.items())
     log, _ = bench.run("op", schematic.netlist(sizing, "sizer bench"), corner, f".control\nop\n{lines}\n.endc", vtune)
     found = {name[3:]: value for name, value in ngspice.figures(log).items() if name.startswith("op_")}
+    if "cbe" in found:
+        found["cbe"] *= 1e15  # fF, so that the record keeps it
     missing = set(probes) - set(found)
     if missing:
         raise SizingError(f"the operating point at {corner} lacks {', '.join(sorted(missing))}")
@@ -317,6 +319,7 @@ def transient(bench, sizing, corner, vtune, centre_hz):
 
 
 def band_frequencies(bench, sizing, ends, centre_hz):
+    """Transients at both tuning ends and mid tuning at every corner. The band uses the ends; the headroom uses all."""
     jobs = [(corner, end, vtune) for corner in BAND_CORNERS for end, vtune in ends.items()]
     workers = max(1, min(len(jobs), os.cpu_count() or 1))
     with ThreadPoolExecutor(workers) as pool:
@@ -363,14 +366,15 @@ def place_band(bench, design, sizing, per_um_ff):
     """Varactor width and coupling capacitor that put both tuning ends on their targets at tt, from transients."""
     vco = design["vco"]
     ends = {"low": vco["vtune_min_v"], "high": vco["vtune_max_v"]}
+    tunings = dict(ends, mid=round((vco["vtune_min_v"] + vco["vtune_max_v"]) / 2, 3))
     values = sizing["values"]
     margin = design["band"]["margin_pct"] / 100
     centre = vco["centre_ghz"] * 1e9
     inductance = sizing["tank_coil"]["leff_ph"] * 1e-12
     history = []
     for _ in range(BAND_STEPS):
-        runs = band_frequencies(bench, sizing, ends, centre)
-        frequencies = {corner: {end: run["frequency"] for end, run in found.items()} for corner, found in runs.items()}
+        runs = band_frequencies(bench, sizing, tunings, centre)
+        frequencies = {corner: {end: found[end]["frequency"] for end in ends} for corner, found in runs.items()}
         spread = {corner: {end: frequencies[corner][end] / frequencies["tt"][end] - 1 for end in ends}
                   for corner in BAND_CORNERS if corner != "tt"}
         low, high = band_targets(spread, margin)
@@ -544,7 +548,7 @@ def size(design_path, sweep_folder, work):
     # Steps 3 and 6: bias at tt, then C1 from the operating point and C2 from it
     sizing["values"] = first_values(design, 45.0)
     op = calibrate(bench, design, sizing)
-    c1 = op["cbe"] * 1e15
+    c1 = op["cbe"]
     sizing["values"]["c1_ff"] = round(c1, 3)
     sizing["values"]["c2_ff"] = round(design["core"]["c2_over_c1"] * c1, 3)
     assemble(design, sizing)

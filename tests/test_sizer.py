@@ -114,7 +114,8 @@ def test_startup_just_under_the_limit_fails(ratios):
 
 
 def headroom_row(corner, **changes):
-    row = {"corner": corner, "tail_vce_peak_v": 1.3, "core_vce_peak_v": 1.5, "cascode_vce_peak_v": 1.4, "tail_vce_least_v": 0.4}
+    row = {"corner": corner, "tail_vce_peak_v": 1.3, "core_vce_peak_v": 1.5, "cascode_vce_peak_v": 1.4, "tail_vce_least_v": 0.4,
+           "bias_vce_v": 0.9}
     row.update(changes)
     return row
 
@@ -123,7 +124,7 @@ def test_headroom_inside_the_limits_passes():
     sizer.check_headroom([headroom_row("slow_hot"), headroom_row("fast_cold")])
 
 
-@pytest.mark.parametrize("name", ["tail_vce_peak_v", "core_vce_peak_v", "cascode_vce_peak_v"])
+@pytest.mark.parametrize("name", ["tail_vce_peak_v", "core_vce_peak_v", "cascode_vce_peak_v", "bias_vce_v"])
 @pytest.mark.parametrize("first", [True, False])
 def test_headroom_just_past_breakdown_fails(name, first):
     rows = [headroom_row("slow_hot"), headroom_row("fast_cold", **{name: 1.601})]
@@ -137,7 +138,8 @@ def test_headroom_with_a_saturated_tail_fails():
 
 
 def test_headroom_table_from_an_operating_point():
-    op = {"vcc": 3.135, "vemit": 0.7, "vtaile": 0.1, "vcoll": 1.7, "vout": 2.8, "vp160": 3.13}
+    op = {"vcc": 3.135, "vemit": 0.7, "vtaile": 0.1, "vcoll": 1.7, "vout": 2.8, "vp160": 3.13, "ptat_vce": 0.6,
+          "mirror_vce": 0.85}
     swing = {"low": {"tail_vce_peak_v": 1.1, "tail_vce_least_v": 0.35, "core_vce_peak_v": 1.5, "cascode_vce_peak_v": 1.3,
                      "vbc_peak_v": 0.3},
              "high": {"tail_vce_peak_v": 1.0, "tail_vce_least_v": 0.45, "core_vce_peak_v": 1.55, "cascode_vce_peak_v": 1.2,
@@ -148,6 +150,7 @@ def test_headroom_table_from_an_operating_point():
     assert row["cascode_vce_v"] == pytest.approx(1.1)
     assert row["load_drop_v"] == pytest.approx(0.33)
     assert (row["tail_vce_least_v"], row["core_vce_peak_v"], row["tail_vce_peak_v"]) == (0.35, 1.55, 1.1)
+    assert row["bias_vce_v"] == 0.85
 
 
 # KIT PASSIVES AGAINST THE KIT'S MODELS
