@@ -259,3 +259,9 @@ def test_tune_with_one_raw_missing_fails(tmp_path, waveforms, keep):
     done = run("tune", tmp_path)
     assert done.returncode != 0 and done.stdout == ""
     assert "does not exist" in done.stderr
+
+
+@pytest.mark.parametrize("name, expected", [("xcore", "xcore"), ("xcore_3", "xcore"), ("XTAIL_1", "xtail"),
+                                            ("xcorex", "xcorex"), ("xcore_a", "xcore_a"), ("xcasc", "xcasc")])
+def test_parallel_parts_keep_their_role(name, expected):
+    assert post.role(name) == expected

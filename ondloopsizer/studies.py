@@ -1,0 +1,707 @@
+import argparse
+import dataclasses
+import hashlib
+import json
+import math
+import os
+import re
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import corners as cornerlib
+from . import kit, ngspice, post, spiral, waveform
+from .waveform import MeasureError
+
+GENERATOR = "python -m ondloopsizer.studies"
+NETLIST = Path("cells/vco.spice")
+BENCH = Path("benches/osc.sp")
+INDUCTOR_MODEL = Path("models/inductor2.spice")
+HBT_LIBRARY = "sg13g2_hbt_mod.lib"
+HBT = "npn13G2"
+CORNERS = ("tt", "slow_hot", "fast_cold")
+OUTPUTS = ("v(load0)", "v(load90)", "v(load180)", "v(load270)")
+CENTRE_HZ = 80e9
+RUN_TIMEOUT_S = 3600
+
+# TIME STEP
+NOMINAL_VTUNE = 1.65
+FREQUENCY_LIMIT_PCT = 0.1
+QUADRATURE_LIMIT_DEG = 0.2
+
+# MODES
+TUNING_ENDS = (0.5, 2.8)
+MODES_STOP = 15e-9
+MODES_START = 0.3e-9
+ORDER_DELAY = 1e-12            # between the pulses of the first pair and those of the second
+WINDOW_PERIODS = 20
+SETTLED_DEG = 3.0
+LAG_SLACK = 0.25               # share of a period by which a crossing may trail the end of its period
+
+# GREENHOUSE
+TANK_CELL = "vco_quarter"
+TANK_COIL = "xcoil"
+COIL_FREQUENCY_HZ = 80e9
+DIAMETER_DIGITS = 2
+BAND_ROWS = (                  # name, figure, sense, limit in GHz
+    ("f_min", "f_min_ghz", "min", 70.0),
+    ("f_max", "f_max_ghz", "max", 90.0),
+    ("target_low", "f_min_ghz", "max", 79.0),
+    ("target_high", "f_max_ghz", "min", 81.0),
+)
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.strip().lower())
+    if not match:
+        raise StudyError(f"{word!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+# NETLIST
+
+def read_netlist(path):
+    """The cell's netlist text, refused unless it holds the vco cell with its four bases and its HBTs."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path} does not exist")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise StudyError(f"{path} cannot be read: {error}") from None
+    try:
+        cells, _ = post.parse(text)
+        devices = post.flatten(text)
+    except MeasureError as error:
+        raise StudyError(f"{path}: {error}") from None
+    nets = {net for items in cells[post.TOP][1] for net in items[1:-1]}
+    missing = [f"base{k}" for k in range(4) if f"base{k}" not in nets]
+    if missing:
+        raise StudyError(f"{path}: the vco cell has no net {', '.join(missing)} for the kick")
+    if not any(device.model == post.HBT for device in devices):
+        raise StudyError(f"{path} holds no {HBT}")
+    return text
+
+
+def subcircuit_span(text, name):
+    match = re.search(rf"^[ \t]*\.subckt[ \t]+{name}\b.*?^[ \t]*\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if not match:
+        raise StudyError(f"the netlist has no subcircuit {name}")
+    return match.span()
+
+
+def instance_lines(text, model):
+    """Start and end of every instance line whose model word is the given one, comments left alone."""
+    found = []
+    for match in re.finditer(r"^[^\n]*", text, re.M):
+        line = match.group(0)
+        if not line.strip() or line.lstrip()[0] in "*+.":
+            continue
+        words = line.split(";")[0].split()
+        if any(word.lower() == model.lower() for word in words[1:]):
+            found.append(match.span())
+    return found
+
+
+def with_nqs(text):
+    """The netlist with sw_nqs=1 on every npn13G2 line."""
+    spans = instance_lines(text, HBT)
+    if not spans:
+        raise StudyError(f"the netlist holds no {HBT} line")
+    pieces, last = [], 0
+    for start, end in spans:
+        line, separator, comment = text[start:end].partition(";")
+        line = re.sub(r"\s+sw_nqs\s*=\s*\S+", "", line, flags=re.I).rstrip() + " sw_nqs=1"
+        pieces += [text[last:start], f"{line} {separator}{comment}" if separator else line]
+        last = end
+    return "".join(pieces) + text[last:]
+
+
+# TANK COIL
+
+@dataclasses.dataclass(frozen=True)
+class TankLine:
+    coil: spiral.Coil
+    start: int                 # span of the d value in the netlist text
+    end: int
+
+
+def coil_defaults(model_path=INDUCTOR_MODEL):
+    model_path = Path(model_path)
+    if not model_path.is_file():
+        raise StudyError(f"{model_path} is missing")
+    match = re.search(r"^\.subckt\s+inductor2\b([^\n]*)", model_path.read_text(), re.M | re.I)
+    if not match:
+        raise StudyError(f"{model_path} defines no inductor2")
+    return {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", match.group(1))}
+
+
+def tank_line(text, defaults):
+    """The tank coil of the quarter cell, with the span of its d value."""
+    first, last = subcircuit_span(text, TANK_CELL)
+    lines = [span for span in instance_lines(text[first:last], "inductor2")
+             if text[first + span[0]:first + span[1]].split()[0].lower() == TANK_COIL]
+    if len(lines) != 1:
+        raise StudyError(f"{TANK_CELL} holds {len(lines)} {TANK_COIL} inductor2 lines, one is needed")
+    start, end = (first + k for k in lines[0])
+    line = text[start:end]
+    values = {match.group(1).lower(): match for match in re.finditer(r"\b(\w+)\s*=\s*(\S+)", line)}
+    missing = [key for key in ("w", "s", "d", "nr_r") if key not in values]
+    if missing:
+        raise StudyError(f"the tank coil line lacks {', '.join(missing)}: {line.strip()}")
+    octagon = values["octagon"].group(2) if "octagon" in values else defaults.get("octagon", "0")
+    try:
+        turns = spice_number(values["nr_r"].group(2))
+        coil = spiral.Coil("octagon" if spice_number(octagon) else "square",
+                           *(spice_number(values[key].group(2)) * 1e6 for key in ("w", "s", "d")), int(round(turns)))
+    except spiral.CoilError as error:
+        raise StudyError(f"the tank coil line {line.strip()!r}: {error}") from None
+    d = values["d"]
+    return TankLine(coil, start + d.start(2), start + d.end(2))
+
+
+def greenhouse_netlist(text, defaults):
+    """A copy of the netlist whose tank coil has the d at which the current sheet gives the Greenhouse inductance."""
+    tank = tank_line(text, defaults)
+    drawn = tank.coil
+    target = spiral.greenhouse_inductance(drawn) * 1e12
+    sized = spiral.size_for_inductance(target, drawn.w, drawn.s, drawn.turns, drawn.shape, COIL_FREQUENCY_HZ)
+    diameter = round(sized.d, DIAMETER_DIGITS)
+    edited = text[:tank.start] + f"{diameter:g}u" + text[tank.end:]
+    equivalent = dataclasses.replace(drawn, d=diameter)
+    return edited, {
+        "shape": drawn.shape, "turns": drawn.turns, "w_um": drawn.w, "s_um": drawn.s, "d_drawn_um": drawn.d,
+        "greenhouse_ph": round(target, 3),
+        "sheet_drawn_ph": round(spiral.current_sheet_inductance(drawn) * 1e12, 3),
+        "leff_drawn_ph": round(float(spiral.figures(drawn, COIL_FREQUENCY_HZ).leff) * 1e12, 3),
+        "d_greenhouse_um": diameter,
+        "sheet_greenhouse_ph": round(spiral.current_sheet_inductance(equivalent) * 1e12, 3),
+        "leff_greenhouse_ph": round(float(spiral.figures(equivalent, COIL_FREQUENCY_HZ).leff) * 1e12, 3),
+    }
+
+
+# HBT MODEL
+
+def hbt_settings(netlist_text):
+    """Defaults of sw_nqs and selft in the kit's npn13G2, the model lines they switch, and what the netlist sets."""
+    library = kit.models() / HBT_LIBRARY
+    text = library.read_text(errors="replace")
+    match = re.search(rf"^\.subckt\s+{HBT}\s.*?^\.ends\s+{HBT}\b", text, re.M | re.S)
+    if not match:
+        raise StudyError(f"{library} has no subcircuit {HBT}")
+    body = re.sub(r"\n\+", " ", match.group(0))
+    defaults = {}
+    for line in body.splitlines():
+        if line.lower().startswith(".param"):
+            defaults.update({key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[6:])})
+    switched = {}
+    for name in ("td", "rth"):
+        found = re.search(rf"\b{name}\s*=\s*'([^']+)'", body)
+        if not found:
+            raise StudyError(f"{library}: the {HBT} model has no {name}")
+        switched[name] = found.group(1)
+    missing = [key for key in ("sw_nqs", "selft") if key not in defaults]
+    if missing:
+        raise StudyError(f"{library}: {HBT} has no default for {', '.join(missing)}")
+
+    spans = instance_lines(netlist_text, HBT)
+    set_on_lines = {key: sorted({value for start, end in spans
+                                 for value in re.findall(rf"\b{key}\s*=\s*(\S+)", netlist_text[start:end], re.I)})
+                    for key in ("sw_nqs", "selft")}
+    emitters = sorted({int(spice_number(value)) for start, end in spans
+                       for value in re.findall(r"\bnx\s*=\s*(\S+)", netlist_text[start:end], re.I)})
+
+    def evaluate(expression, **values):
+        # The kit's expressions are plain arithmetic in Nx and the two switches, which Python reads as they are.
+        return eval(expression, {"__builtins__": {}}, values)
+
+    return {
+        "library": str(library),
+        "defaults": {key: defaults[key] for key in ("sw_nqs", "selft")},
+        "switched": switched,
+        "netlist": set_on_lines,
+        "td_s": {f"sw_nqs={k}": evaluate(switched["td"], sw_nqs=k, Nx=4) for k in (0, 1)},
+        "rth_k_per_w": {f"Nx={nx}": round(evaluate(switched["rth"], selft=spice_number(defaults["selft"]), Nx=nx), 1)
+                    for nx in emitters},
+    }
+
+
+# BENCH
+
+@dataclasses.dataclass(frozen=True)
+class Transient:
+    step: float                # s
+    stop: float
+    start: float
+    maximum: float
+
+    def line(self):
+        return f"tran {self.step * 1e12:g}p {self.stop * 1e9:g}n {self.start * 1e9:g}n {self.maximum * 1e12:g}p"
+
+
+@dataclasses.dataclass(frozen=True)
+class Bench:
+    elements: tuple            # every line but the title, the kick, the control block and .end
+    kicks: tuple               # (base index, line prefix before the delay, delay in s, rest of the line)
+    transient: Transient
+
+
+KICK = re.compile(r"^(ikick\w*\s+\S+\s+xdut\.base(\d)\s+pulse\(\s*\S+\s+\S+\s+)(\S+)(.*)$", re.I)
+
+
+def read_bench(path=BENCH):
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path} does not exist")
+    lines = path.read_text().splitlines()[1:]
+    elements, kicks, control, inside = [], [], [], False
+    for line in lines:
+        stripped = line.strip().lower()
+        if stripped == ".control":
+            inside = True
+        elif stripped == ".endc":
+            inside = False
+        elif inside:
+            control.append(line.strip())
+        elif stripped == ".end":
+            break
+        elif match := KICK.match(line.strip()):
+            kicks.append((int(match.group(2)), match.group(1), spice_number(match.group(3)), match.group(4)))
+        elif not stripped.startswith("*"):
+            elements.append(line)
+    if sorted(kick[0] for kick in kicks) != [0, 1, 2, 3]:
+        raise StudyError(f"{path} does not kick base0 to base3 once each")
+    if not any(re.match(r"\.option.*\bmethod\s*=\s*gear\b", line.strip(), re.I) for line in elements):
+        raise StudyError(f"{path} does not integrate with gear")
+    if not any(re.match(r"\.param\s+vtune\s*=", line.strip(), re.I) for line in elements):
+        raise StudyError(f"{path} has no .param vtune")
+    transients = [line.split()[1:] for line in control if line.lower().startswith("tran ")]
+    if not transients or len(transients[0]) != 4 or any(words != transients[0] for words in transients):
+        raise StudyError(f"{path} has no single tran line of step, stop, start and maximum step")
+    return Bench(tuple(elements), tuple(sorted(kicks)), Transient(*(spice_number(word) for word in transients[0])))
+
+
+def kick_lines(bench, delays=None):
+    """The bench's kick, or the same pulses at other delays (s, by base index)."""
+    lines = []
+    for base, prefix, delay, rest in bench.kicks:
+        delay = delay if delays is None else delays[base]
+        lines.append(f"{prefix}{delay * 1e12:.4f}p{rest}")
+    return lines
+
+
+def in_phase_delays(bench, first_pair):
+    """Bases 0 and 1 together and 2 and 3 half a period later, the first pair's pulses leading by ORDER_DELAY."""
+    start = min(kick[2] for kick in bench.kicks)
+    half = 0.5 / CENTRE_HZ
+    lead = {"A": (0, 2), "B": (1, 3)}[first_pair]
+    return {base: start + (half if base >= 2 else 0.0) + (0.0 if base in lead else ORDER_DELAY) for base in range(4)}
+
+
+def deck(bench, title, corner, netlist_name, vtune, kicks, transient):
+    elements = [re.sub(r"^(\s*\.param\s+vtune\s*=\s*)\S+", rf"\g<1>{vtune:g}", line, flags=re.I)
+                for line in bench.elements]
+    return "\n".join([f"* {title}", corner.header().rstrip("\n"), f".include {INDUCTOR_MODEL.resolve()}",
+                      f".include {netlist_name}", *elements, *kicks, "", ".control", transient.line(),
+                      f"write tran.raw {' '.join(OUTPUTS)}", ".endc", ".end", ""])
+
+
+# RUNS
+
+@dataclasses.dataclass
+class Run:
+    study: str
+    name: str
+    corner: str
+    vtune: float
+    netlist: str
+    kicks: list
+    transient: Transient
+    measure: object            # callable on (time, outputs) that gives a dict
+    settings: dict = dataclasses.field(default_factory=dict)
+
+    @property
+    def cost(self):
+        return (self.transient.stop - self.transient.start / 2) / self.transient.maximum
+
+
+def execute(run, bench, corners, out):
+    folder = Path(out) / run.study / run.name
+    started = clock.monotonic()
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "vco.spice").write_text(run.netlist)
+        text = deck(bench, f"{run.study} {run.name}", corners[run.corner], "vco.spice", run.vtune, run.kicks,
+                    run.transient)
+        ngspice.run(text, folder, name="tran", timeout=RUN_TIMEOUT_S)
+        time, vectors = waveform.read(folder / "tran.raw", list(OUTPUTS))
+        result = run.measure(time, [vectors[name] for name in OUTPUTS])
+        return {"ok": True, "result": result, "wall_s": round(clock.monotonic() - started, 1), "folder": str(folder)}
+    except (ngspice.SimulationError, MeasureError, StudyError, OSError) as error:
+        return {"ok": False, "error": str(error), "wall_s": round(clock.monotonic() - started, 1), "folder": str(folder)}
+
+
+def run_all(runs, bench, corners, out):
+    """Every run on its own ngspice thread, at most one a processor, the longest first."""
+    order = sorted(range(len(runs)), key=lambda k: -runs[k].cost)
+    workers = max(1, min(len(runs), os.cpu_count() or 1))
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {k: pool.submit(execute, runs[k], bench, corners, out) for k in order}
+        return [futures[k].result() for k in range(len(runs))]
+
+
+# MEASUREMENT
+
+def steady(time, outputs):
+    found = waveform.oscillation(time, outputs)
+    return {"f0_ghz": found.frequency / 1e9, "quad_err_deg": found.error, "sequence": found.sequence,
+            "swing_min_mv": min(found.amplitudes) * 1e3}
+
+
+def final_quadrature(time, outputs, periods=waveform.PERIODS):
+    """Frequency, sequence and quadrature error over the last periods, whether or not the run has settled."""
+    bounds = waveform.period_bounds(time, outputs[0], periods)
+    for k, values in enumerate(outputs):
+        if waveform.harmonic(time, values, bounds, 1) < waveform.AMPLITUDE_FLOOR_V:
+            raise MeasureError(f"no oscillation on out{90 * k} at the end of the run")
+    sequence, error = waveform.quadrature(*(waveform.mean_lag(waveform.lags(time, values, bounds))
+                                            for values in outputs[1:]))
+    return {"f0_ghz": periods / (bounds[-1] - bounds[0]) / 1e9, "quad_err_deg": error, "sequence": sequence}
+
+
+def phase_history(time, outputs):
+    """End time of every period of out0 and the lags of out90, out180 and out270 in it (deg, NaN where a
+    crossing is missing)."""
+    bounds = waveform.rising_crossings(time, outputs[0])
+    if bounds.size < WINDOW_PERIODS + 2:
+        raise MeasureError(f"{max(bounds.size - 1, 0)} periods of out0 in the run, {WINDOW_PERIODS + 1} are needed")
+    starts, lengths = bounds[:-1], np.diff(bounds)
+    lags = np.full((3, starts.size), np.nan)
+    for row, values in enumerate(outputs[1:]):
+        crossings = waveform.rising_crossings(time, values)
+        if crossings.size == 0:
+            raise MeasureError(f"out{90 * (row + 1)} never crosses its mean")
+        position = np.searchsorted(crossings, starts)
+        found = position < crossings.size
+        after = crossings[np.minimum(position, crossings.size - 1)]
+        late = 360 * (after - starts) / lengths
+        valid = found & (late < 360 * (1 + LAG_SLACK))
+        lags[row, valid] = late[valid] % 360
+    return bounds[1:], lags
+
+
+def window_errors(ends, lags, periods=WINDOW_PERIODS):
+    """Quadrature error and sequence over every window of periods, stamped with the end of its last period.
+    A window with a missing crossing has an infinite error and no sequence."""
+    ends = np.asarray(ends, dtype=float)
+    lags = np.asarray(lags, dtype=float)
+    count = ends.size - periods + 1
+    if count < 1:
+        raise MeasureError(f"{ends.size} periods, a window needs {periods}")
+    errors, sequences = np.full(count, math.inf), np.zeros(count, dtype=int)
+    for k in range(count):
+        window = lags[:, k:k + periods]
+        if np.all(np.isfinite(window)):
+            sequences[k], errors[k] = waveform.quadrature(*(waveform.mean_lag(row) for row in window))
+    return ends[periods - 1:], errors, sequences
+
+
+def settling_time(times, errors, limit=SETTLED_DEG):
+    """The time of the last entry into the band under limit, or None when the run ends outside it."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        raise MeasureError("no quadrature error to settle")
+    if not errors[-1] < limit:
+        return None
+    outside = np.flatnonzero(~(errors < limit))
+    return float(times[0] if outside.size == 0 else times[outside[-1] + 1])
+
+
+def modes_measure(time, outputs):
+    final = final_quadrature(time, outputs)
+    ends, lags = phase_history(time, outputs)
+    times, errors, sequences = window_errors(ends, lags)
+    settled = settling_time(times, errors)
+    try:
+        waveform.oscillation(time, outputs)
+        check = "settled"
+    except MeasureError as error:
+        check = str(error)
+    return dict(final, settled_ns=None if settled is None else settled * 1e9, first_window_ns=float(times[0]) * 1e9,
+                end_window_err_deg=float(errors[-1]), window_check=check,
+                history={"time_ns": [round(t * 1e9, 4) for t in times],
+                         "err_deg": [round(e, 3) if math.isfinite(e) else None for e in errors],
+                         "sequence": sequences.tolist()})
+
+
+# VERDICTS
+
+def step_verdict(coarse, fine):
+    """Shifts from the bench's step to half of it, and whether both stay under their limits."""
+    shift_pct = 100 * (fine["f0_ghz"] / coarse["f0_ghz"] - 1)
+    error_shift = fine["quad_err_deg"] - coarse["quad_err_deg"]
+    return {"f0_shift_pct": shift_pct, "quad_err_shift_deg": error_shift,
+            "same_sequence": fine["sequence"] == coarse["sequence"],
+            "pass": bool(abs(shift_pct) < FREQUENCY_LIMIT_PCT and abs(error_shift) < QUADRATURE_LIMIT_DEG
+                         and fine["sequence"] == coarse["sequence"])}
+
+
+def band_verdict(frequencies_ghz):
+    """The band rows at one corner from f0 at the two tuning ends."""
+    figures = {"f_min_ghz": min(frequencies_ghz), "f_max_ghz": max(frequencies_ghz)}
+    rows = {}
+    for name, figure, sense, limit in BAND_ROWS:
+        value = figures[figure]
+        rows[name] = bool(value >= limit if sense == "min" else value <= limit)
+    return {**figures, "rows": rows, "pass": all(rows.values())}
+
+
+def sequence_text(sequence):
+    return "0, 90, 180, 270" if sequence > 0 else "0, 270, 180, 90"
+
+
+def verdict_text(passed):
+    return "pass" if passed else "FAIL"
+
+
+# STUDIES
+
+@dataclasses.dataclass
+class Study:
+    name: str
+    runs: list
+    evaluate: object           # callable on the run results that gives (results, Markdown lines, passed)
+
+
+def timestep_study(netlist, bench, corners):
+    coarse = bench.transient
+    fine = dataclasses.replace(coarse, step=coarse.step / 2, maximum=coarse.maximum / 2)
+    runs = []
+    for corner in corners:
+        for label, transient in (("coarse", coarse), ("fine", fine)):
+            runs.append(Run("timestep", f"{corner}_{label}", corner, NOMINAL_VTUNE, netlist, kick_lines(bench),
+                            transient, steady, {"maximum_step_ps": transient.maximum * 1e12}))
+    if "tt" in corners:
+        runs.append(Run("timestep", "tt_nqs", "tt", NOMINAL_VTUNE, with_nqs(netlist), kick_lines(bench), coarse,
+                        steady, {"sw_nqs": 1, "maximum_step_ps": coarse.maximum * 1e12}))
+    hbt = hbt_settings(netlist)
+
+    def evaluate(results):
+        found = {run.name: result["result"] for run, result in zip(runs, results)}
+        rows, lines = {}, [
+            f"Every run is the osc bench at vtune {NOMINAL_VTUNE:g} V, {coarse.stop * 1e9:g} ns with gear, measured over "
+            f"the last {waveform.PERIODS} periods. Halving the step passes when f0 moves by under "
+            f"{FREQUENCY_LIMIT_PCT:g}%, the quadrature error by under {QUADRATURE_LIMIT_DEG:g} deg and the sequence "
+            "stays the same.", "",
+            f"| Corner | f0 at {coarse.maximum * 1e12:g} ps (GHz) | f0 at {fine.maximum * 1e12:g} ps (GHz) | Shift (%) "
+            f"| Error at {coarse.maximum * 1e12:g} ps (deg) | Error at {fine.maximum * 1e12:g} ps (deg) "
+            "| Shift (deg) | Sequence | Result |",
+            "|---|---|---|---|---|---|---|---|---|"]
+        for corner in corners:
+            a, b = found[f"{corner}_coarse"], found[f"{corner}_fine"]
+            verdict = step_verdict(a, b)
+            rows[corner] = {"coarse": a, "fine": b, **verdict}
+            sequences = sequence_text(a["sequence"]) if verdict["same_sequence"] else \
+                f"{sequence_text(a['sequence'])} / {sequence_text(b['sequence'])}"
+            lines.append(f"| {corner} | {a['f0_ghz']:.3f} | {b['f0_ghz']:.3f} | {verdict['f0_shift_pct']:+.4f} "
+                         f"| {a['quad_err_deg']:.3f} | {b['quad_err_deg']:.3f} | {verdict['quad_err_shift_deg']:+.3f} "
+                         f"| {sequences} | {verdict_text(verdict['pass'])} |")
+        passed = all(row["pass"] for row in rows.values())
+
+        lines += ["", f"The bench and the cell leave the {HBT} switches at the kit's defaults unless the table says "
+                  "otherwise.", "",
+                  "| Switch | Kit default | On the netlist's lines | Model parameter it scales |", "|---|---|---|---|"]
+        for key, switched in (("selft", "rth"), ("sw_nqs", "td")):
+            on_lines = ", ".join(hbt["netlist"][key]) or "not set"
+            lines.append(f"| {key} | {hbt['defaults'][key]} | {on_lines} | {switched} = {hbt['switched'][switched]} |")
+        rth = ", ".join(f"{value:g} at {nx}" for nx, value in hbt["rth_k_per_w"].items())
+        lines += ["", f"With the defaults rth is {rth} (kelvin per watt) and td is {hbt['td_s']['sw_nqs=0']:g} s. "
+                  f"sw_nqs=1 sets td to {hbt['td_s']['sw_nqs=1'] * 1e12:g} ps."]
+        nqs = None
+        if "tt_nqs" in found:
+            base, moved = found["tt_coarse"], found["tt_nqs"]
+            nqs = {"kit": base, "sw_nqs": moved, "f0_shift_pct": 100 * (moved["f0_ghz"] / base["f0_ghz"] - 1),
+                   "quad_err_shift_deg": moved["quad_err_deg"] - base["quad_err_deg"]}
+            lines += ["", f"| tt at {coarse.maximum * 1e12:g} ps | f0 (GHz) | Quadrature error (deg) | Sequence |",
+                      "|---|---|---|---|",
+                      f"| kit defaults | {base['f0_ghz']:.3f} | {base['quad_err_deg']:.3f} | {sequence_text(base['sequence'])} |",
+                      f"| sw_nqs=1 on every {HBT} | {moved['f0_ghz']:.3f} | {moved['quad_err_deg']:.3f} "
+                      f"| {sequence_text(moved['sequence'])} |",
+                      f"| shift | {nqs['f0_shift_pct']:+.3f}% | {nqs['quad_err_shift_deg']:+.3f} | |"]
+        lines += ["", f"Time step study: {verdict_text(passed)}."]
+        return {"corners": rows, "hbt": hbt, "nqs": nqs, "pass": passed}, lines, passed
+
+    return Study("timestep", runs, evaluate)
+
+
+def modes_study(netlist, bench, corners):
+    transient = Transient(bench.transient.step, MODES_STOP, MODES_START, bench.transient.maximum)
+    runs = []
+    for corner in corners:
+        for vtune in TUNING_ENDS:
+            for first in ("A", "B"):
+                delays = in_phase_delays(bench, first)
+                runs.append(Run("modes", f"{corner}_{vtune:g}V_pair_{first.lower()}_first", corner, vtune, netlist,
+                                kick_lines(bench, delays), transient, modes_measure,
+                                {"first_pair": first, "delays_ps": {f"base{k}": round(t * 1e12, 4)
+                                                                    for k, t in delays.items()}}))
+
+    def evaluate(results):
+        rows = []
+        lines = [f"Both pairs start in phase. Bases 0 and 1 are kicked together and bases 2 and 3 half a period "
+                 f"of {CENTRE_HZ / 1e9:g} GHz later, the first pair {ORDER_DELAY * 1e12:g} ps ahead of the other. "
+                 f"Each run lasts {MODES_STOP * 1e9:g} ns and is saved from {MODES_START * 1e9:g} ns. The final error "
+                 f"is over the last {waveform.PERIODS} periods. The settling time is the end of the first "
+                 f"{WINDOW_PERIODS}-period window from which every later window stays under {SETTLED_DEG:g} deg.", "",
+                 "| Corner | vtune (V) | First pair | f0 (GHz) | Sequence | Final error (deg) | Settled at (ns) |",
+                 "|---|---|---|---|---|---|---|"]
+        for run, result in zip(runs, results):
+            found = result["result"]
+            rows.append({"run": run.name, "corner": run.corner, "vtune_v": run.vtune, **run.settings,
+                         "wall_s": result["wall_s"], **found})
+            if found["settled_ns"] is None:
+                settled = f"not settled ({found['end_window_err_deg']:.2f} deg at the end)"
+            elif found["settled_ns"] <= found["first_window_ns"]:
+                settled = f"{found['settled_ns']:.3f} or earlier (first window)"
+            else:
+                settled = f"{found['settled_ns']:.3f}"
+            lines.append(f"| {run.corner} | {run.vtune:g} | {run.settings['first_pair']} | {found['f0_ghz']:.3f} "
+                         f"| {sequence_text(found['sequence'])} | {found['quad_err_deg']:.3f} | {settled} |")
+        return {"runs": rows}, lines, True
+
+    return Study("modes", runs, evaluate)
+
+
+def greenhouse_study(netlist, bench, corners):
+    edited, coil = greenhouse_netlist(netlist, coil_defaults())
+    runs = [Run("greenhouse", f"{corner}_{vtune:g}V", corner, vtune, edited, kick_lines(bench), bench.transient,
+                steady) for corner in corners for vtune in TUNING_ENDS]
+
+    def evaluate(results):
+        found = {(run.corner, run.vtune): result["result"] for run, result in zip(runs, results)}
+        rows = {}
+        lines = [f"The tank coil is drawn {coil['shape']}, w {coil['w_um']:g} um, s {coil['s_um']:g} um, "
+                 f"d {coil['d_drawn_um']:g} um, {coil['turns']} turn(s). Its Greenhouse inductance is "
+                 f"{coil['greenhouse_ph']:.2f} pH against a current-sheet Leff of {coil['leff_drawn_ph']:.2f} pH at "
+                 f"{COIL_FREQUENCY_HZ / 1e9:g} GHz. The runs put d = {coil['d_greenhouse_um']:g} um on the tank coil "
+                 f"line, where the current-sheet Leff is {coil['leff_greenhouse_ph']:.2f} pH. Each run is the osc "
+                 f"bench, {bench.transient.stop * 1e9:g} ns.", "",
+                 "| Corner | " + " | ".join(f"f at {vtune:g} V (GHz)" for vtune in TUNING_ENDS) + " | "
+                 + " | ".join(f"{figure[:-4]} {'>=' if sense == 'min' else '<='} {limit:g}"
+                              for _, figure, sense, limit in BAND_ROWS) + " |",
+                 "|---" * (1 + len(TUNING_ENDS) + len(BAND_ROWS)) + "|"]
+        for corner in corners:
+            ends = [found[(corner, vtune)]["f0_ghz"] for vtune in TUNING_ENDS]
+            verdict = band_verdict(ends)
+            rows[corner] = {"f_ghz": {f"{vtune:g}": found[(corner, vtune)] for vtune in TUNING_ENDS}, **verdict}
+            marks = " | ".join(verdict_text(verdict["rows"][name]) for name, *_ in BAND_ROWS)
+            lines.append(f"| {corner} | " + " | ".join(f"{f:.3f}" for f in ends) + f" | {marks} |")
+        passed = all(row["pass"] for row in rows.values())
+        lines += ["", f"Greenhouse band study: {verdict_text(passed)}."]
+        return {"coil": coil, "corners": rows, "pass": passed}, lines, passed
+
+    return Study("greenhouse", runs, evaluate)
+
+
+BUILDERS = {"timestep": timestep_study, "modes": modes_study, "greenhouse": greenhouse_study}
+
+
+# REPORT
+
+def command_line(study, arguments):
+    words = [GENERATOR, study, "--netlist", arguments.netlist, "--out", arguments.out]
+    if tuple(arguments.corners) != CORNERS:
+        words += ["--corners", *dict.fromkeys(arguments.corners)]
+    return " ".join(words)
+
+
+def figures(result):
+    if not result["ok"]:
+        return {"error": result["error"]}
+    return {key: result["result"][key] for key in ("f0_ghz", "quad_err_deg", "sequence")}
+
+
+def write_study(study, results, out, command, pool, netlist):
+    failed = [(run, result) for run, result in zip(study.runs, results) if not result["ok"]]
+    runs = [{"run": run.name, "corner": run.corner, "vtune_v": run.vtune, "wall_s": result["wall_s"],
+             "folder": result["folder"], **figures(result)} for run, result in zip(study.runs, results)]
+    lines = [f"Generated by `{command}`.", "", f"# {study.name}", "",
+             f"The netlist is {netlist['path']} of sha256 {netlist['sha256'][:12]}, whose first line reads "
+             f"\"{netlist['title']}\".", ""]
+    if failed:
+        summary, passed = {"pass": False}, False
+        lines += [f"The {study.name} study failed, {len(failed)} of {len(results)} runs gave no result.", "",
+                  "| Run | Error |", "|---|---|"]
+        lines += [f"| {run.name} | {result['error']} |" for run, result in failed]
+        measured = [(run, figures(result)) for run, result in zip(study.runs, results) if result["ok"]]
+        if measured:
+            lines += ["", "The other runs measured as follows.", "",
+                      "| Run | f0 (GHz) | Quadrature error (deg) | Sequence |", "|---|---|---|---|"]
+            lines += [f"| {run.name} | {found['f0_ghz']:.3f} | {found['quad_err_deg']:.3f} "
+                      f"| {sequence_text(found['sequence'])} |" for run, found in measured]
+    else:
+        summary, body, passed = study.evaluate(results)
+        lines += body
+    lines += ["", f"The study's {len(results)} runs went through a pool of {pool['runs']} runs on up to "
+                  f"{pool['workers']} processors, which took {pool['wall_s']:.0f} s of wall time."]
+    document = {"study": study.name, "command": command, "netlist": netlist, "pass": passed, "failed_runs": len(failed),
+                "pool": pool, "runs": runs, "results": summary}
+    out = Path(out)
+    (out / f"{study.name}.json").write_text(json.dumps(document, indent=1) + "\n")
+    text = "\n".join(lines) + "\n"
+    (out / f"{study.name}.md").write_text(text)
+    print(text)
+    return passed, bool(failed)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="Run the VCO characterisation studies: time step, "
+                                     "in-phase start-up modes and the band with the Greenhouse coil inductance.")
+    parser.add_argument("study", choices=[*BUILDERS, "all"])
+    parser.add_argument("--out", default="build/studies")
+    parser.add_argument("--netlist", default=str(NETLIST))
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+    arguments = parser.parse_args(argv)
+    names = list(BUILDERS) if arguments.study == "all" else [arguments.study]
+    corners = list(dict.fromkeys(arguments.corners))
+
+    try:
+        netlist = read_netlist(arguments.netlist)
+        source = {"path": arguments.netlist, "sha256": hashlib.sha256(netlist.encode()).hexdigest(),
+                  "title": netlist.splitlines()[0].strip() if netlist.strip() else ""}
+        bench = read_bench()
+        specification = cornerlib.read()
+        studies = [BUILDERS[name](netlist, bench, corners) for name in names]
+    except (StudyError, cornerlib.CornerError, kit.KitError, spiral.CoilError, OSError) as error:
+        print(f"studies: {error}", file=sys.stderr)
+        return 2
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    # One pool for every run of every study asked for
+    runs = [run for study in studies for run in study.runs]
+    started = clock.monotonic()
+    results = run_all(runs, bench, specification, out)
+    pool = {"runs": len(runs), "workers": max(1, min(len(runs), os.cpu_count() or 1)),
+            "wall_s": round(clock.monotonic() - started, 1)}
+
+    code, position = 0, 0
+    for study in studies:
+        mine = results[position:position + len(study.runs)]
+        position += len(study.runs)
+        passed, failed = write_study(study, mine, out, command_line(study.name, arguments), pool, source)
+        code = max(code, 2 if failed else 0 if passed else 1)
+    return code
+
+
+if __name__ == "__main__":
+    sys.exit(main())
