@@ -212,3 +212,111 @@ on the committed schematic; their figures are in the VCO note.
        ``make characterise``, and a plan of about 52 minutes.
      - CI step times in the closing note of each submission
        (``todo:ci_budget``).
+   * - 21
+     - high
+     - The plan placed the resonances of the S network away from 2 f0 and
+       4 f0. With the in-phase common-mode resonance at 126 GHz, below the
+       148 to 176 GHz second-harmonic band (175 fF at S), the pairs drifted
+       towards in phase at fast_cold at both tuning ends; with 60 fF or
+       120 fF other corners failed.
+     - The sizer puts the in-phase common-mode resonance at 0.975 of the
+       middle of the 2 f0 band at tt (90 fF), where the in-phase mode sees
+       a high, lossy impedance and the quadrature state leaves S at rest.
+       The impedance at 4 f0 stays low (0.3 - 6.8j ohm).
+     - The quadrature row of the signoff spec run at three corners and three
+       tuning voltages, the mode study and the S-termination study of the
+       VCO note.
+   * - 22
+     - high
+     - The breakdown row counts every npn13G2. The first bias generator put
+       2.1 to 2.5 V across the larger HBT of the PTAT core and across an
+       HBT follower, whose collectors sat near the supply.
+     - An sg13_hv_nmos cascode above the PTAT HBT, a diode-connected mirror
+       HBT and no HBT follower; every bias HBT stays at 0.9 V or less.
+     - The breakdown row of the signoff spec run, and the sizer's headroom
+       check, which includes the bias HBTs (``tests/test_sizer.py``).
+   * - 23
+     - high
+     - With C2 below C1 the emitter swings about 0.55 V, so a core resting at
+       1.05 V reached 1.60 to 1.64 V at every corner.
+     - The core rests at 0.95 V at tt and the cascode takes the 0.1 V. The
+       cost is a peak base-collector voltage of up to 0.57 V at fast_cold,
+       above the 0.45 V of row 2.
+     - The breakdown row of the signoff spec run, ``vbc_peak_v`` of the osc
+       bench in the VCO note.
+   * - 24
+     - high
+     - With the varactor window in inversion and on its depletion plateau,
+       the corners spread the top of the band by 13.6% between slow_hot and
+       fast_cold, more than the 11.1% that f_max at fast_cold and
+       target_high at slow_hot leave, so no band fits.
+     - The gate-to-channel window is 0.2 to 0.6 V, on the steep part of the
+       C-V curve, where the slow MOS corner moves the varactor against the
+       slow HBT and capacitor corners, and C2 is 0.9 times C1. The sizer
+       refuses a design whose spread leaves no band.
+     - The four band rows of the signoff spec run, and the band tests in
+       ``tests/test_sizer.py`` (a spread without room fails).
+   * - 25
+     - medium
+     - With one well node for the four varactors, the pairs drifted towards
+       in phase at the bottom of the tuning range, where the varactors are
+       deepest in inversion.
+     - Each quarter's varactor has a local well node with 2 pF of
+       decoupling and a 10 kohm feed from the tuning line.
+     - The quadrature row at vtune 0.5 V in the signoff spec run.
+   * - 26
+     - medium
+     - With a 20 kohm gate feed the varactor gates settle with a time
+       constant of about 5 ns, so f0 was still drifting at the end of the
+       6 ns short form and halving the 0.1 ps step moved it by 0.13%.
+     - A 5 kohm gate feed and a bench step of 0.05 ps.
+     - The time-step study of the VCO note.
+   * - 27
+     - high
+     - Outside review of the changed plan: the kit gives every npn13G2 a 10%
+       area spread (one sigma) whatever its Nx, which detunes the pairs by
+       far more than the lock range of the S coupling. In the review's own
+       runs a 3% offset between the pairs gave 4 degrees and a 10% offset
+       15 degrees; at slow_hot and fast_cold one sigma unlocked the pairs.
+     - None that holds the row. Splitting every HBT into four Nx = 1 devices
+       averages the spread and halved the misses (attempt 3 of the VCO
+       note); a coupling many times stronger would be needed. The row stays
+       unmet with its best figure.
+     - The quadrature_mc row of the signoff spec run
+       (``vco:spec:quadrature_mc/schematic``) and the three attempts of the
+       VCO note.
+   * - 28
+     - high
+     - Outside review: which mode wins depends on a narrow S resonance. With
+       84 fF a start 14 degrees from in phase locked in phase at slow_hot,
+       vtune 0.5 V, while 90 fF reached quadrature; at fast_cold, vtune 0.5 V
+       the pull-in takes about 2 ns per e-fold. The resonance moves about 9%
+       across the corners and 2 f0 about 5.5%.
+     - Not fixed. The mode study starts both pairs in phase at every corner
+       and both tuning ends, and the S-termination study sweeps the
+       capacitor; a sizer stop from in-phase starts and an S network of lower
+       Q are open items.
+     - The mode and S-termination studies of the VCO note, and the
+       quadrature row of the signoff spec run.
+   * - 29
+     - high
+     - Outside review: with the tank coil at its Greenhouse value (44.8 pH)
+       the band moves up by about 15%, and f_max and target_low fail at
+       every corner by up to 10 GHz.
+     - Kept as a stated model risk, as the plan decides. No field solver is
+       on the machine, so no third value can settle it here.
+     - The Greenhouse study of the VCO note.
+   * - 30
+     - low
+     - Outside review: the sizer's headroom table looked only at the tuning
+       ends, while the largest core Vce (1.54 V at fast_cold) is at mid
+       tuning; and the sizer recorded the core's Cbe as zero.
+     - The sizer's corner transients run at mid tuning too, and Cbe is kept
+       in fF.
+     - The headroom table of the VCO note (``make vco``).
+   * - 31
+     - low
+     - Outside review: the output-power stretch row reads -6.30 dBm at
+       fast_cold against -6 dBm.
+     - Accepted as a stretch miss; the row gates nothing.
+     - ``pout_dbm`` of the signoff spec run.

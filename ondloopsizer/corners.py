@@ -51,3 +51,14 @@ def read(path=LIMITS):
     if missing:
         raise CornerError(f"{path} lacks the corners {', '.join(sorted(missing))}")
     return found
+
+
+def limits(path=LIMITS):
+    """The bounds of the specification's rows, by row name: {name: (min or None, max or None)}."""
+    table = tomlfile.read(path, CornerError)
+    found = {}
+    for row in table.get("spec", []):
+        if "name" not in row:
+            raise CornerError(f"{path}: a row has no name")
+        found[row["name"]] = (row.get("min"), row.get("max"))
+    return found

@@ -16,13 +16,10 @@ from . import flow, hbt, kit, ngspice, schematic, spiral, varactor, waveform
 GENERATOR = "python -m ondloopsizer.sizer"
 INDUCTOR_MODEL = Path("models/inductor2.spice")
 
-BREAKDOWN_V = 1.6            # BVCEO of npn13G2
-THIN_OXIDE_V = 1.32
 TAIL_SATURATION_V = 0.3      # least Vce of the tail HBT at 125 C
 STARTUP_RATIO = 2.0
 STARTUP_CORNER = "slow_hot"
 HEADROOM_CORNERS = ("slow_hot", "fast_cold")
-BAND_LIMITS_GHZ = {"f_min": 70.0, "f_max": 90.0, "target_low": 79.0, "target_high": 81.0}
 CALIBRATION_STEPS = 12
 CALIBRATION_TOLERANCE = 2e-3
 BAND_STEPS = 6
@@ -266,9 +263,19 @@ def one_port(bench, sizing, corner, vtune, start_hz, stop_hz, points):
 
 # BAND
 
-def band_targets(spread, margin):
+def spec_limits(path=cornerlib.LIMITS):
+    """The band limits in GHz and the breakdown limit in V, from the specification's rows."""
+    rows = cornerlib.limits(path)
+    try:
+        return {"f_min": rows["f_min"][0], "f_max": rows["f_max"][1], "target_low": rows["target_low"][1],
+                "target_high": rows["target_high"][0], "breakdown": rows["breakdown"][1]}
+    except KeyError as missing:
+        raise SizingError(f"{path} has no row {missing}") from None
+
+
+def band_targets(spread, margin, limits=None):
     """Tuning-end targets at tt from the corner spread of each end, keeping margin from every limit."""
-    limits = BAND_LIMITS_GHZ
+    limits = limits or spec_limits()
     others = list(spread)
     low_end = min([limits["target_low"]] + [limits["target_low"] / (1 + spread[c]["low"]) for c in others])
     low_floor = max([limits["f_min"]] + [limits["f_min"] / (1 + spread[c]["low"]) for c in others])
@@ -496,12 +503,13 @@ def headroom(op, sizing, corner):
             "bias_vce_v": max(op["ptat_vce"], op["mirror_vce"])}
 
 
-def check_headroom(rows):
+def check_headroom(rows, breakdown_v=None):
+    breakdown_v = breakdown_v or spec_limits()["breakdown"]
     faults = []
     for row in rows:
         for name in ("tail_vce_peak_v", "core_vce_peak_v", "cascode_vce_peak_v", "bias_vce_v"):
-            if not row[name] < BREAKDOWN_V:
-                faults.append(f"{name[:-2]} {row[name]:.3f} V at {row['corner']} reaches the {BREAKDOWN_V} V breakdown row")
+            if not row[name] < breakdown_v:
+                faults.append(f"{name[:-2]} {row[name]:.3f} V at {row['corner']} reaches the {breakdown_v} V breakdown row")
         if not row["tail_vce_least_v"] > TAIL_SATURATION_V:
             faults.append(f"the tail falls to {row['tail_vce_least_v']:.3f} V at {row['corner']}, under {TAIL_SATURATION_V} V")
     if faults:

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners as cornerlib
-from . import kit, ngspice, post, spiral, waveform
+from . import kit, ngspice, post, schematic, spiral, waveform
 from .waveform import MeasureError
 
 GENERATOR = "python -m ondloopsizer.studies"
@@ -52,6 +52,16 @@ BAND_ROWS = (                  # name, figure, sense, limit in GHz
     ("target_low", "f_min_ghz", "max", 79.0),
     ("target_high", "f_max_ghz", "min", 81.0),
 )
+
+# STAR
+SIZING = Path("build/vco/sizing.json")
+STAR_CELL = "vco"
+STAR_CAPACITOR = "xcs"
+MIM = "cap_cmim"
+STAR_SCALES = (0.67, 1.0, 1.33)        # of the sized capacitor
+STAR_RATIOS = (0.85, 1.15)             # in-phase resonance against the middle of the 2 f0 band at tt
+STAR_VTUNES = (TUNING_ENDS[0], NOMINAL_VTUNE, TUNING_ENDS[1])
+STAR_WITHIN_DEG = 3.0
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -187,6 +197,95 @@ def greenhouse_netlist(text, defaults):
         "sheet_greenhouse_ph": round(spiral.current_sheet_inductance(equivalent) * 1e12, 3),
         "leff_greenhouse_ph": round(float(spiral.figures(equivalent, COIL_FREQUENCY_HZ).leff) * 1e12, 3),
     }
+
+
+# STAR CAPACITOR
+
+@dataclasses.dataclass(frozen=True)
+class StarSizing:
+    capacitor_ff: float
+    harmonic_ghz: float
+    base_cm_ff: float
+    leff_ph: float
+
+    def resonance_ghz(self, capacitance_ff):
+        """In-phase common-mode resonance of the S network, w^2 = (2 / L) (2 / Cs + 1 / (2 Cb))."""
+        if not capacitance_ff > 0:
+            raise StudyError(f"a star capacitor of {capacitance_ff} fF has no resonance")
+        square = 2 / (self.leff_ph * 1e-12) * (2 / (capacitance_ff * 1e-15) + 1 / (2 * self.base_cm_ff * 1e-15))
+        return math.sqrt(square) / (2 * math.pi) / 1e9
+
+    def ratio(self, capacitance_ff):
+        return self.resonance_ghz(capacitance_ff) / self.harmonic_ghz
+
+    def capacitance_ff(self, ratio):
+        """The star capacitor that puts the in-phase resonance at ratio of the 2 f0 middle."""
+        omega = 2 * math.pi * ratio * self.harmonic_ghz * 1e9
+        inverse = omega ** 2 * self.leff_ph * 1e-12 / 2 - 1 / (2 * self.base_cm_ff * 1e-15)
+        if not inverse > 0:
+            raise StudyError(f"no positive star capacitor puts the in-phase resonance at {ratio:g} of "
+                             f"{self.harmonic_ghz:g} GHz, the bases alone resonate above it")
+        return 2 / inverse * 1e15
+
+
+def read_sizing(path=SIZING):
+    """The star figures of the sizer's record and the tank coil's Leff."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path} does not exist")
+    try:
+        document = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise StudyError(f"{path} cannot be read: {error}") from None
+    places = {"capacitor_ff": "star", "harmonic_ghz": "star", "base_cm_ff": "star", "leff_ph": "tank_coil"}
+    values = {}
+    for key, section in places.items():
+        table = document.get(section) if isinstance(document, dict) else None
+        value = table.get(key) if isinstance(table, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise StudyError(f"{path} has no positive {section}.{key}")
+        values[key] = float(value)
+    return StarSizing(**values)
+
+
+def star_line(text):
+    """Start and end of the star capacitor line of the vco cell."""
+    first, last = subcircuit_span(text, STAR_CELL)
+    lines = [span for span in instance_lines(text[first:last], MIM)
+             if text[first + span[0]:first + span[1]].split()[0].lower() == STAR_CAPACITOR]
+    if len(lines) != 1:
+        raise StudyError(f"{STAR_CELL} holds {len(lines)} {STAR_CAPACITOR} {MIM} lines, one is needed")
+    return tuple(first + k for k in lines[0])
+
+
+def star_size(text):
+    """Width and length of the netlist's star capacitor in um, and its capacitance at the typical corner."""
+    start, end = star_line(text)
+    line = text[start:end].split(";")[0]
+    sizes = {}
+    for key in ("w", "l"):
+        found = re.findall(rf"\b{key}\s*=\s*(\S+)", line, re.I)
+        if len(found) != 1:
+            raise StudyError(f"the star capacitor line needs one {key}: {line.strip()}")
+        sizes[key] = spice_number(found[0]) * 1e6
+    area, edge = schematic.MIM_AREA_FF_UM2, schematic.MIM_EDGE_FF_UM
+    return sizes["w"], sizes["l"], area * sizes["w"] * sizes["l"] + 2 * edge * (sizes["w"] + sizes["l"])
+
+
+def star_netlist(text, capacitance_ff):
+    """A copy of the netlist whose star capacitor is the square cap_cmim of capacitance_ff, and its side."""
+    start, end = star_line(text)
+
+    # a line without one w and one l is refused
+    star_size(text)
+    try:
+        side = schematic.mim_side(capacitance_ff)
+    except schematic.SchematicError as error:
+        raise StudyError(str(error)) from None
+    line, separator, comment = text[start:end].partition(";")
+    line = re.sub(r"\b(w|l)(\s*=\s*)\S+", lambda match: f"{match.group(1)}{match.group(2)}{side:g}u", line,
+                  flags=re.I)
+    return text[:start] + line + separator + comment + text[end:], side
 
 
 # HBT MODEL
@@ -443,6 +542,14 @@ def modes_measure(time, outputs):
                          "sequence": sequences.tolist()})
 
 
+def star_measure(time, outputs):
+    """The steady figures, or why the waveform gives none; an unsettled run is a miss of the point."""
+    try:
+        return steady(time, outputs)
+    except MeasureError as error:
+        return {"miss": str(error)}
+
+
 # VERDICTS
 
 def step_verdict(coarse, fine):
@@ -612,13 +719,85 @@ def greenhouse_study(netlist, bench, corners):
     return Study("greenhouse", runs, evaluate)
 
 
-BUILDERS = {"timestep": timestep_study, "modes": modes_study, "greenhouse": greenhouse_study}
+def star_label(row):
+    if row["set_by"] == "scale":
+        return "sized" if row["value"] == 1 else f"{row['value']:g} x sized"
+    return f"resonance at {row['value']:g}"
+
+
+def star_cell(found):
+    if "miss" in found:
+        return found["miss"]
+    text = f"{found['quad_err_deg']:.2f}"
+    return text if found["sequence"] > 0 else f"{text} ({sequence_text(found['sequence'])})"
+
+
+def star_study(netlist, bench, corners, sizing, sizing_path=SIZING):
+    width, length, present_ff = star_size(netlist)
+    choices = [("scale", scale, sizing.capacitor_ff * scale) for scale in STAR_SCALES]
+    choices += [("resonance", ratio, sizing.capacitance_ff(ratio)) for ratio in STAR_RATIOS]
+    capacitors, copies = [], {}
+    for set_by, value, target in choices:
+        key = f"{set_by}_{value:g}"
+        copies[key], side = star_netlist(netlist, target)
+        drawn = schematic.mim_ff(side)
+        capacitors.append({"key": key, "set_by": set_by, "value": value, "target_ff": round(target, 3),
+                           "side_um": side, "drawn_ff": round(drawn, 3),
+                           "resonance_ghz": round(sizing.resonance_ghz(drawn), 3),
+                           "ratio": round(sizing.ratio(drawn), 4)})
+    capacitors.sort(key=lambda row: row["drawn_ff"])
+    points = [(corner, vtune) for corner in corners for vtune in STAR_VTUNES]
+    runs = [Run("star", f"{row['key']}_{corner}_{vtune:g}V", corner, vtune, copies[row["key"]], kick_lines(bench),
+                bench.transient, star_measure, {"capacitor": row["key"]})
+            for row in capacitors for corner, vtune in points]
+
+    def evaluate(results):
+        found = {(run.settings["capacitor"], run.corner, run.vtune): result["result"]
+                 for run, result in zip(runs, results)}
+        lines = [f"The star capacitor {STAR_CAPACITOR} of subcircuit {STAR_CELL} is drawn at "
+                 + ", ".join(f"{scale:g}" for scale in STAR_SCALES)
+                 + f" times the sized {sizing.capacitor_ff:g} fF, and at the values that put the in-phase "
+                 "common-mode resonance w^2 = (2/L)(2/Cs + 1/(2Cb)) at "
+                 + " and ".join(f"{ratio:g}" for ratio in STAR_RATIOS)
+                 + f" of the 2 f0 middle, {sizing.harmonic_ghz:g} GHz, with L = {sizing.leff_ph:g} pH and "
+                 f"Cb = {sizing.base_cm_ff:g} fF from {sizing_path}. Each is a square {MIM} on the drawing grid; its "
+                 "capacitance is that of the drawn side at the typical corner, and the resonance is worked out from "
+                 f"it. The netlist's own {STAR_CAPACITOR} is {width:g} by {length:g} um, {present_ff:.3f} fF.", "",
+                 "| Capacitor | Target (fF) | Side (um) | Drawn (fF) | Resonance (GHz) | Ratio to 2 f0 |",
+                 "|---|---|---|---|---|---|"]
+        lines += [f"| {star_label(row)} | {row['target_ff']:.3f} | {row['side_um']:g} | {row['drawn_ff']:.3f} "
+                  f"| {row['resonance_ghz']:.2f} | {row['ratio']:.4f} |" for row in capacitors]
+        lines += ["", f"Every run is the osc bench with its own kick and tran line, {bench.transient.stop * 1e9:g} ns. "
+                  f"A cell holds the quadrature error in degrees over the last {waveform.PERIODS} periods, with the "
+                  "sequence where it is not 0, 90, 180, 270, or why the waveform gives no figure. The last column "
+                  f"counts the measured points under {STAR_WITHIN_DEG:g} deg. The study sets no limit.", "",
+                  "| Capacitor | Ratio | " + " | ".join(f"{corner} {vtune:g} V" for corner, vtune in points)
+                  + f" | Under {STAR_WITHIN_DEG:g} deg |",
+                  "|---" * (len(points) + 3) + "|"]
+        for row in capacitors:
+            cells = [found[(row["key"], corner, vtune)] for corner, vtune in points]
+            row["points"] = {f"{corner}_{vtune:g}V": cell for (corner, vtune), cell in zip(points, cells)}
+            row["within"] = sum(1 for cell in cells if "miss" not in cell and cell["quad_err_deg"] < STAR_WITHIN_DEG)
+            row["misses"] = sum(1 for cell in cells if "miss" in cell)
+            lines.append(f"| {star_label(row)} | {row['ratio']:.3f} | " + " | ".join(star_cell(cell) for cell in cells)
+                         + f" | {row['within']} of {len(cells)} |")
+        summary = {"sizing": {"path": str(sizing_path), **dataclasses.asdict(sizing)},
+                   "netlist_star": {"w_um": width, "l_um": length, "ff": round(present_ff, 3)},
+                   "within_deg": STAR_WITHIN_DEG, "capacitors": capacitors}
+        return summary, lines, True
+
+    return Study("star", runs, evaluate)
+
+
+BUILDERS = {"timestep": timestep_study, "modes": modes_study, "greenhouse": greenhouse_study, "star": star_study}
 
 
 # REPORT
 
 def command_line(study, arguments):
     words = [GENERATOR, study, "--netlist", arguments.netlist, "--out", arguments.out]
+    if study == "star":
+        words += ["--sizing", arguments.sizing]
     if tuple(arguments.corners) != CORNERS:
         words += ["--corners", *dict.fromkeys(arguments.corners)]
     return " ".join(words)
@@ -627,6 +806,8 @@ def command_line(study, arguments):
 def figures(result):
     if not result["ok"]:
         return {"error": result["error"]}
+    if "miss" in result["result"]:
+        return {"miss": result["result"]["miss"]}
     return {key: result["result"][key] for key in ("f0_ghz", "quad_err_deg", "sequence")}
 
 
@@ -646,7 +827,8 @@ def write_study(study, results, out, command, pool, netlist):
         if measured:
             lines += ["", "The other runs measured as follows.", "",
                       "| Run | f0 (GHz) | Quadrature error (deg) | Sequence |", "|---|---|---|---|"]
-            lines += [f"| {run.name} | {found['f0_ghz']:.3f} | {found['quad_err_deg']:.3f} "
+            lines += [f"| {run.name} | {found['miss']} | | |" if "miss" in found else
+                      f"| {run.name} | {found['f0_ghz']:.3f} | {found['quad_err_deg']:.3f} "
                       f"| {sequence_text(found['sequence'])} |" for run, found in measured]
     else:
         summary, body, passed = study.evaluate(results)
@@ -665,11 +847,13 @@ def write_study(study, results, out, command, pool, netlist):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description="Run the VCO characterisation studies: time step, "
-                                     "in-phase start-up modes and the band with the Greenhouse coil inductance.")
+                                     "in-phase start-up modes, the band with the Greenhouse coil inductance and the "
+                                     "star termination.")
     parser.add_argument("study", choices=[*BUILDERS, "all"])
     parser.add_argument("--out", default="build/studies")
     parser.add_argument("--netlist", default=str(NETLIST))
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+    parser.add_argument("--sizing", default=str(SIZING), help="the sizer's record, for the star study")
     arguments = parser.parse_args(argv)
     names = list(BUILDERS) if arguments.study == "all" else [arguments.study]
     corners = list(dict.fromkeys(arguments.corners))
@@ -680,7 +864,9 @@ def main(argv=None):
                   "title": netlist.splitlines()[0].strip() if netlist.strip() else ""}
         bench = read_bench()
         specification = cornerlib.read()
-        studies = [BUILDERS[name](netlist, bench, corners) for name in names]
+        extras = {"star": {"sizing": read_sizing(arguments.sizing), "sizing_path": arguments.sizing}} \
+            if "star" in names else {}
+        studies = [BUILDERS[name](netlist, bench, corners, **extras.get(name, {})) for name in names]
     except (StudyError, cornerlib.CornerError, kit.KitError, spiral.CoilError, OSError) as error:
         print(f"studies: {error}", file=sys.stderr)
         return 2

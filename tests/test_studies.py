@@ -1,10 +1,11 @@
+import json
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ondloopsizer import spiral, studies, waveform
+from ondloopsizer import schematic, spiral, studies, waveform
 from ondloopsizer.waveform import MeasureError
 
 ROOT = Path(__file__).parent.parent
@@ -279,3 +280,183 @@ def test_the_bench_gives_the_signoff_transient(monkeypatch):
     transient = studies.read_bench().transient
     assert f"\n{transient.line()}\n" in (ROOT / "benches" / "osc.sp").read_text()
     assert studies.kick_lines(studies.read_bench())[1] == "ikick1 0 xdut.base1 pulse(0 1m 8.8194p 0.5p 0.5p 1p 1)"
+
+
+# STAR TERMINATION
+
+STAR_TOP = TOP.replace("* 160 GHZ FEEDS", "* STAR TERMINATION\n* xcs s gnd cap_cmim w=7.7u l=7.7u as sized\n"
+                       "xcs s gnd cap_cmim w=7.7u l=7.7u\n* 160 GHZ FEEDS")
+STAR_QUARTER = QUARTER.replace(".ends vco_quarter", "xcs emit gnd cap_cmim w=7.7u l=7.7u\n"
+                               "xcsr x gnd cap_cmim w=7.7u l=7.7u\n.ends vco_quarter")
+STAR_NETLIST = "* small cell\n\n" + STAR_QUARTER + "\n" + STAR_TOP
+SIZED = {"star": {"capacitor_ff": 90.167, "harmonic_ghz": 162.338, "base_cm_ff": 66.68},
+         "tank_coil": {"leff_ph": 60.006}}
+
+
+def write_sizing(folder, document=SIZED):
+    path = folder / "sizing.json"
+    path.write_text(json.dumps(document))
+    return path
+
+
+def test_the_star_copy_changes_the_xcs_line_of_the_vco_cell_only():
+    edited, side = studies.star_netlist(STAR_NETLIST, 60.0)
+    assert side == schematic.mim_side(60.0) and side != 7.7
+    before, after = STAR_NETLIST.splitlines(), edited.splitlines()
+    assert len(before) == len(after)
+    assert [(a, b) for a, b in zip(before, after) if a != b] == \
+        [("xcs s gnd cap_cmim w=7.7u l=7.7u", f"xcs s gnd cap_cmim w={side:g}u l={side:g}u")]
+    width, length, capacitance = studies.star_size(edited)
+    assert width == length == pytest.approx(side) and capacitance == pytest.approx(schematic.mim_ff(side))
+
+
+def test_the_sized_star_capacitor_gives_back_the_drawn_netlist():
+    assert studies.star_size(STAR_NETLIST)[2] == pytest.approx(90.167, abs=1e-3)
+    assert studies.star_netlist(STAR_NETLIST, 90.167) == (STAR_NETLIST, 7.7)
+
+
+@pytest.mark.parametrize("text, message", [
+    (STAR_NETLIST.replace("xcs s gnd", "xcx s gnd"), "holds 0 xcs"),
+    (STAR_NETLIST.replace("xcs s gnd cap_cmim w=7.7u l=7.7u\n", "xcs s gnd cap_cmim w=7.7u l=7.7u\n" * 2), "holds 2"),
+    (STAR_NETLIST.replace("xcs s gnd cap_cmim w=7.7u l=7.7u", "xcs s gnd cap_cmim w=7.7u"), "needs one l"),
+])
+def test_a_netlist_without_one_drawn_star_capacitor_is_refused(text, message):
+    with pytest.raises(studies.StudyError, match=message):
+        studies.star_netlist(text, 60.0)
+
+
+def test_the_star_capacitance_for_a_resonance_agrees_with_a_hand_calculation():
+    # L = 60 pH, Cb = 50 fF, resonance at 160 GHz: w = 1.005310e12 rad/s, w^2 L / 2 = 3.031942e13 /F,
+    # 1 / (2 Cb) = 1.0e13 /F, so 2 / Cs = 2.031942e13 /F and Cs = 98.428 fF
+    sizing = studies.StarSizing(capacitor_ff=90.0, harmonic_ghz=200.0, base_cm_ff=50.0, leff_ph=60.0)
+    assert sizing.capacitance_ff(0.8) == pytest.approx(98.428, abs=1e-3)
+    assert sizing.resonance_ghz(98.428) == pytest.approx(160.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("ratio", [0.6, 0.85, 0.975, 1.15, 2.0])
+def test_the_star_capacitance_and_the_resonance_invert_each_other(ratio):
+    sizing = studies.StarSizing(capacitor_ff=90.167, harmonic_ghz=162.338, base_cm_ff=66.68, leff_ph=60.006)
+    capacitance = sizing.capacitance_ff(ratio)
+    assert capacitance > 0
+    assert sizing.ratio(capacitance) == pytest.approx(ratio, rel=1e-12)
+    assert sizing.capacitance_ff(sizing.ratio(capacitance)) == pytest.approx(capacitance, rel=1e-9)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 0.3, 0.0])
+def test_a_resonance_that_needs_a_negative_star_capacitor_is_refused(ratio):
+    # with L = 60 pH and Cb = 50 fF the bases alone resonate at 0.574 of 160 GHz
+    sizing = studies.StarSizing(capacitor_ff=90.0, harmonic_ghz=160.0, base_cm_ff=50.0, leff_ph=60.0)
+    with pytest.raises(studies.StudyError, match="no positive star capacitor"):
+        sizing.capacitance_ff(ratio)
+
+
+def test_the_sizing_record_reads(tmp_path):
+    assert studies.read_sizing(write_sizing(tmp_path)) == \
+        studies.StarSizing(capacitor_ff=90.167, harmonic_ghz=162.338, base_cm_ff=66.68, leff_ph=60.006)
+
+
+def test_a_missing_sizing_record_is_refused(tmp_path):
+    with pytest.raises(studies.StudyError, match="does not exist"):
+        studies.read_sizing(tmp_path / "sizing.json")
+
+
+@pytest.mark.parametrize("content, message", [
+    ("{\"star\": {\"capacitor_ff\": 90.1", "cannot be read"),
+    (b"\xff\xfe\x00garbage", "cannot be read"),
+    ("[1, 2]", "no positive star.capacitor_ff"),
+    (json.dumps({"star": SIZED["star"]}), "no positive tank_coil.leff_ph"),
+    (json.dumps({**SIZED, "star": {**SIZED["star"], "base_cm_ff": "66.68"}}), "star.base_cm_ff"),
+    (json.dumps({**SIZED, "star": {**SIZED["star"], "harmonic_ghz": -162.3}}), "star.harmonic_ghz"),
+    (json.dumps({**SIZED, "star": {**SIZED["star"], "capacitor_ff": True}}), "star.capacitor_ff"),
+    (json.dumps({**SIZED, "tank_coil": None}), "tank_coil.leff_ph"),
+])
+def test_a_garbled_sizing_record_is_refused(tmp_path, content, message):
+    path = tmp_path / "sizing.json"
+    if isinstance(content, bytes):
+        path.write_bytes(content)
+    else:
+        path.write_text(content)
+    with pytest.raises(studies.StudyError, match=message):
+        studies.read_sizing(path)
+
+
+@pytest.mark.parametrize("study", ["star", "all"])
+def test_a_missing_or_garbled_sizing_record_fails_the_command(tmp_path, monkeypatch, capsys, study):
+    monkeypatch.chdir(ROOT)
+    netlist = tmp_path / "vco.spice"
+    netlist.write_text(STAR_NETLIST)
+    out = tmp_path / "out"
+    arguments = [study, "--netlist", str(netlist), "--out", str(out)]
+    assert studies.main(arguments + ["--sizing", str(tmp_path / "none.json")]) == 2
+    assert "none.json does not exist" in capsys.readouterr().err
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{\"star\": ")
+    assert studies.main(arguments + ["--sizing", str(garbled)]) == 2
+    assert "cannot be read" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_an_unsettled_or_flat_waveform_is_a_miss_of_the_star_study():
+    time = np.arange(0, 2e-9, 0.1e-12)
+    assert "no oscillation" in studies.star_measure(time, [np.full(time.size, 1e-4)] * 4)["miss"]
+    phase = 2 * np.pi * time / PERIOD
+    growing = [(0.05 + 0.1 * time / time[-1]) * np.sin(phase - k * np.pi / 2) for k in range(4)]
+    assert studies.star_measure(time, growing)["miss"].startswith("not settled")
+    steady = [0.2 * np.sin(phase - k * np.pi / 2) for k in range(4)]
+    found = studies.star_measure(time, steady)
+    assert found["quad_err_deg"] < 0.1 and found["sequence"] == 1
+
+
+def star_results(failed=()):
+    """Fake run_all for the star study: the last point of every capacitor a miss, the runs in failed not simulated."""
+    def run_all(runs, bench, corners, out):
+        results = []
+        for k, run in enumerate(runs):
+            if run.name.endswith("fast_cold_2.8V"):
+                found = {"miss": "not settled, the period moves 0.5% between the halves of the window"}
+            else:
+                found = {"f0_ghz": 80.0, "quad_err_deg": 1.0 + (k % 9) * 0.5, "sequence": 1}
+            results.append({"ok": run.name not in failed, "result": found, "error": "ngspice failed on tran.sp",
+                            "wall_s": 0.0, "folder": "x"})
+        return results
+    return run_all
+
+
+def test_the_star_study_reports_misses_and_exits_0(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    netlist = tmp_path / "vco.spice"
+    netlist.write_text(STAR_NETLIST)
+    monkeypatch.setattr(studies, "run_all", star_results())
+    out = tmp_path / "out"
+    assert studies.main(["star", "--netlist", str(netlist), "--out", str(out), "--sizing",
+                         str(write_sizing(tmp_path))]) == 0
+    report = (out / "star.md").read_text()
+    assert report.startswith("Generated by `python -m ondloopsizer.studies star")
+    assert "--sizing" in report.splitlines()[0]
+    rows = [line for line in report.splitlines() if line.startswith("| sized |")]
+    assert rows[0] == "| sized | 90.167 | 7.7 | 90.167 | 158.29 | 0.9751 |"
+    assert rows[1] == ("| sized | 0.975 | 1.00 | 1.50 | 2.00 | 2.50 | 3.00 | 3.50 | 4.00 | 4.50 | not settled, the "
+                       "period moves 0.5% between the halves of the window | 4 of 9 |")
+    document = json.loads((out / "star.json").read_text())
+    assert document["failed_runs"] == 0 and len(document["runs"]) == 45
+    capacitors = document["results"]["capacitors"]
+    assert [row["key"] for row in capacitors] == \
+        ["resonance_1.15", "scale_0.67", "scale_1", "scale_1.33", "resonance_0.85"]
+    assert [row["ratio"] for row in capacitors if row["set_by"] == "resonance"] == \
+        pytest.approx([1.15, 0.85], abs=1e-3)
+    assert all(row["misses"] == 1 and row["within"] == 4 for row in capacitors)
+
+
+def test_a_star_run_that_fails_to_simulate_exits_2(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    netlist = tmp_path / "vco.spice"
+    netlist.write_text(STAR_NETLIST)
+    monkeypatch.setattr(studies, "run_all", star_results(failed={"scale_1_tt_1.65V"}))
+    out = tmp_path / "out"
+    assert studies.main(["star", "--netlist", str(netlist), "--out", str(out), "--sizing",
+                         str(write_sizing(tmp_path))]) == 2
+    report = (out / "star.md").read_text()
+    assert "| scale_1_tt_1.65V | ngspice failed on tran.sp |" in report
+    assert "| scale_1_fast_cold_2.8V | not settled, the period moves 0.5% between the halves of the window | | |" \
+        in report
+    assert '"pass": false' in (out / "star.json").read_text()

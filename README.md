@@ -2,14 +2,17 @@
 
 ondloopsizer sizes an 80 GHz quadrature Colpitts VCO and the charge-pump PLL around it on IHP SG13G2. It runs ngspice on the kit's models, draws the layouts with gdstk, extracts them from the kit's KLayout LVS database and hands every cell to `signoff`. Release 1 is the VCO and Release 2 the phase-frequency detector, charge pump and loop.
 
-Today the flow sweeps the HBT for its peak-fT current density, sizes and draws the tank coil, checks the coil's metal against its model, and extracts it. The parts of the specification that are not built yet are listed in `signoff/pending`.
+Today the flow sweeps the HBT for its peak-fT current density, sizes and draws the tank coil, checks the coil's metal against its model and extracts it, and sizes the quadrature core and writes its schematic (`cells/vco.spice`). `signoff` runs the osc, tune and mc benches on that schematic at the three corners of the specification. The VCO's layout is not drawn yet. The parts of the specification that are not built or not met yet are listed in `signoff/pending`.
 
 ## Running it
 
 On a machine with the tools below, these two commands set up the Python environment and run everything:
 
-    make vco     # HBT sweep, tank coil sizing, layout, layout rules and extraction on designs/vco.toml
-    make test    # the tests
+    make vco           # HBT sweep, tank coil, layout rules, extraction, VCO sizing and schematic on designs/vco.toml
+    make test          # the tests
+    make characterise  # time-step, start-up mode, S-termination and Greenhouse studies of the VCO, into build/studies (not run in CI)
+
+The steps are also the subcommands of the installed command `ondloopsizer` (sweep, size, draw, extract), which refuses a bad design file with a clear message.
 
 `make signoff` runs `signoff run signoff/vco.toml` on what `make vco` has built. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
 
@@ -31,12 +34,13 @@ The Python packages are numpy, scipy, sympy, spicelib, gdstk, klayout and pytest
 
 | Folder | Contents |
 |---|---|
-| `ondloopsizer/` | the package: kit access, ngspice runs, HBT sweep, ITF stack, coil model, layout, layout rules, extraction |
+| `ondloopsizer/` | the package: kit access, ngspice runs, HBT sweep, ITF stack, coil model, varactor sweep, VCO sizer and schematic, waveform measures, studies, layout, layout rules, extraction, command line |
 | `designs/` | design inputs with the default specification |
 | `cells/` | generated schematic netlists, with their generator in the first line |
+| `benches/` | the ngspice decks of the osc, tune and mc benches; their post scripts are `python -m ondloopsizer.post` |
 | `models/` | our `inductor2` subcircuit |
 | `signoff/` | the configuration, the copied limits files and `pending` |
-| `doc/` | the HBT and coil notes and the design-review table |
+| `doc/` | the HBT, coil and VCO notes and the design-review table |
 | `tests/` | pytest; `tests/cases/` holds our own inputs |
 
 The locked specification is copied into `signoff/` with `rsync -rl --exclude pending` from the steering repository's lock folder, and `signoff run` compares the copies.
