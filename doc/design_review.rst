@@ -269,8 +269,10 @@ on the committed schematic; their figures are in the VCO note.
      - With a 20 kohm gate feed the varactor gates settle with a time
        constant of about 5 ns, so f0 was still drifting at the end of the
        6 ns short form and halving the 0.1 ps step moved it by 0.13%.
-     - A 5 kohm gate feed and a bench step of 0.05 ps.
-     - The time-step study of the VCO note.
+     - A 5 kohm gate feed and a bench step of 0.05 ps. Halving that step
+       still moves f0 by 0.24% at fast_cold (0.02% and 0.03% at tt and
+       slow_hot), without a trend with the step, so the item stays open.
+     - The time-step study of the VCO note (``todo:timestep_study``).
    * - 27
      - high
      - Outside review of the changed plan: the kit gives every npn13G2 a 10%

@@ -519,6 +519,7 @@ def check_headroom(rows, breakdown_v=None):
 # FLOW
 
 def first_values(design, c1_ff):
+    """Starting point of the bias calibration and the band iteration."""
     return {"ptat_ohm": 294.0, "mirror_ohm": 400.0, "divider_top_ohm": 170.0, "divider_mid_ohm": 410.0,
             "divider_bottom_ohm": 720.0, "c1_ff": c1_ff, "c2_ff": design["core"]["c2_over_c1"] * c1_ff,
             "coupling_ff": 200.0, "varactor_w_um": 30.0, "star_ff": 200.0, "base_cm_ff": 45.0}

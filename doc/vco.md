@@ -107,8 +107,114 @@ The impedance into S with the termination in place (`make vco`, tt, vtune 1.65 V
 | 160 GHz | 129.5 + 46.3j ohm |
 | 320 GHz | 0.28 - 6.83j ohm |
 
-This is the opposite of the plan's first rule, which kept the resonances away from 2 f0. With the resonance at 126 GHz (175 fF), below the 148 to 176 GHz band of 2 f0, the pairs drifted towards in phase at fast_cold at both tuning ends; at 60 fF and at 120 fF other corners failed. The fourth harmonic sees a low impedance, away from any resonance.
+This is the opposite of the plan's first rule, which kept the resonances away from 2 f0. The fourth harmonic sees a low impedance, away from any resonance.
 
-## Coil model
+Run: `python -m ondloopsizer.studies star --netlist cells/vco.spice --out build/studies` on the schematic of commit 4c339db. The osc bench (20-degree start, 6 ns) with the S capacitor at the sized value, at 0.67 and 1.33 times it, and at the values that put the in-phase resonance at 0.85 and 1.15 of the middle of the 2 f0 band. Quadrature error in degrees ("n/s" where the run never settled, with the error it drifted through):
 
-The tank coil is sized by the current sheet, the model of record. The Greenhouse sum of the same coil gives 44.8 pH instead of 60.0 pH, so the band that the VCO would have with the Greenhouse value is given in the section on model risk.
+| S capacitor | Resonance | tt 0.5 | tt 1.65 | tt 2.8 | slow_hot 0.5 | slow_hot 1.65 | slow_hot 2.8 | fast_cold 0.5 | fast_cold 1.65 | fast_cold 2.8 | Under 3 deg |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 59.2 fF | 1.150 | n/s, 54 to 57 | 0.01 | 0.01 | 87.01 | 1.02 | 89.14 | 0.49 | 5.40 | 0.05 | 5 of 9 |
+| 60.4 fF (0.67 times) | 1.140 | n/s, 47 to 50 | 0.01 | 0.01 | 87.13 | 0.48 | 88.99 | 0.46 | 3.52 | 0.04 | 5 of 9 |
+| 90.2 fF (sized) | 0.975 | 0.01 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.09 | 0.00 | 0.04 | 9 of 9 |
+| 120.0 fF (1.33 times) | 0.880 | 0.01 | 0.02 | 0.03 | 0.00 | 0.01 | 0.01 | 12.63 | 0.15 | 41.84 | 7 of 9 |
+| 132.9 fF | 0.850 | 0.02 | 0.35 | 0.25 | 0.00 | 0.01 | 0.02 | n/s, 4.3 to 1.2 | 0.45 | 42.35 | 7 of 9 |
+
+Above the band the in-phase mode wins at slow_hot, below it at fast_cold. Only the sized value holds all nine points, so the margin on this capacitor is less than a third either way. The MIM corners (plus or minus 10%) are inside that, and the slow and fast corners above include them, but a layout that adds tens of fF at S will move the resonance. The extracted S capacitance must therefore be counted by the sizer once the layout exists.
+
+## Figures on the schematic
+
+Run: `signoff run signoff/vco.toml -v` on the schematic of commit 4c339db (unchanged since), which ended SIGNOFF OPEN. CI repeats it on every submission. The osc bench starts the pairs 20 degrees off quadrature and measures the last 40 periods of 6 ns at a 0.05 ps maximum step.
+
+| Corner | vtune (V) | f0 (GHz) | Quadrature error (deg) | Sequence | Supply (mA) | Least swing (mV) | Imbalance (dB) | Largest Vce (V) | Base-collector peak (V) | Tail least Vce (V) | Thin oxide (V) | Pout (dBm) | P2 (dBm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.50 | 77.09 | 0.006 | +1 | 27.6 | 166 | 0.000 | 1.498 | 0.508 | 0.468 | 0.920 | -5.61 | -15.1 |
+| tt | 1.65 | 81.66 | 0.003 | +1 | 27.6 | 165 | 0.000 | 1.498 | 0.499 | 0.496 | 0.731 | -5.66 | -14.3 |
+| tt | 2.80 | 85.60 | 0.001 | +1 | 27.6 | 167 | 0.000 | 1.485 | 0.515 | 0.520 | 0.569 | -5.57 | -15.1 |
+| slow_hot | 0.50 | 74.19 | 0.004 | +1 | 26.4 | 159 | 0.000 | 1.426 | 0.346 | 0.415 | 0.818 | -5.99 | -18.8 |
+| slow_hot | 1.65 | 78.90 | 0.002 | +1 | 26.5 | 157 | 0.000 | 1.414 | 0.324 | 0.437 | 0.616 | -6.09 | -18.6 |
+| slow_hot | 2.80 | 82.84 | 0.002 | +1 | 26.5 | 160 | 0.000 | 1.399 | 0.338 | 0.448 | 0.444 | -5.93 | -19.3 |
+| fast_cold | 0.50 | 78.31 | 0.089 | +1 | 27.0 | 154 | 0.000 | 1.516 | 0.506 | 0.518 | 0.956 | -6.23 | -14.1 |
+| fast_cold | 1.65 | 83.30 | 0.003 | +1 | 27.0 | 153 | 0.000 | 1.541 | 0.520 | 0.548 | 0.765 | -6.31 | -12.5 |
+| fast_cold | 2.80 | 87.99 | 0.037 | +1 | 27.0 | 155 | 0.001 | 1.543 | 0.568 | 0.580 | 0.623 | -6.22 | -11.4 |
+
+Swing and power are of the fundamental at the 50 ohm loads; P2 is the differential second harmonic into 100 ohm. The largest Vce is over every npn13G2 of the cell, and the thin-oxide figure over every gate terminal of the varactors.
+
+| Corner | f_min (GHz) | f_max (GHz) | Range (%) | Kvco (GHz/V) |
+|---|---|---|---|---|
+| tt | 77.09 | 85.60 | 10.46 | 3.70 |
+| slow_hot | 74.19 | 82.84 | 11.01 | 3.76 |
+| fast_cold | 78.31 | 87.99 | 11.64 | 4.21 |
+
+Against the specification: the band holds 79 to 81 GHz at every corner (least margin 0.69 GHz on target_low at fast_cold, 1.84 GHz on target_high at slow_hot), the quadrature error is under 0.1 degree, the largest Vce leaves 57 mV to the 1.6 V row, and the thin oxide 0.36 V to the 1.32 V row. The output-power stretch row misses -6 dBm by up to 0.31 dB at fast_cold and slow_hot. The tuning range at tt is 10.5%, under the 11.4% that the plan asked for; the band still holds at every corner, because the window of the varactor narrowed the corner spread (2.9% and 3.2% at the top of the band, against the plan's 2.3% and 6.4%).
+
+## Mismatch
+
+The mc bench is the osc run at vtune 1.65 V and tt with 40 fixed-seed mismatch samples. The row (at most 5 degrees in every sample) is not met. Run as above:
+
+| Samples measured | Least | Median | Largest | Within 5 degrees |
+|---|---|---|---|---|
+| 38 of 40 | 2.62 deg | 8.89 deg | 30.87 deg | 7 |
+
+Samples 12 and 37 never settle: the amplitude or the quadrature error still moves between the halves of the measured window. The kit's mismatch model gives every npn13G2 instance an area spread of 10% (one sigma) whatever its Nx, which moves C1 and the tail current of each quarter. The pairs then differ in frequency by more than the S coupling can pull: the locked frequency of the 38 measured samples spreads with a sigma of 0.62 GHz (80.33 to 82.87 GHz), and the coupling that has to absorb the difference between the pairs settles in 0.5 to 8 ns from an in-phase start (mode study).
+
+Three attempts were recorded, each a full mc run of 40 samples through signoff:
+
+| Attempt | Change | Measured | Range | Within 5 degrees |
+|---|---|---|---|---|
+| 1 | S capacitor 84 fF (resonance at the middle of the 2 f0 band), 20 kohm gate feed, 0.1 ps step (commit 5f59f2c) | 38 of 40 | 2.6 to 25.2 deg | 10 |
+| 2 | S capacitor 90 fF (0.975 of the middle), otherwise as 1 (commit 51ca538) | 36 of 40 | 2.4 to 35.3 deg | 7 |
+| 3 | as 2, with each core, cascode and tail split into four Nx = 1 devices, which averages the per-instance spread (netlist of 51ca538 edited in a scratch copy, `signoff sim signoff/vco.toml mc --schematic --samples 40`) | 40 of 40 | 1.6 to 27.6 deg | 20 |
+
+Attempt 3 halved the misses but did not bring the worst sample near 5 degrees, and it rests on a property of the kit's model rather than of the silicon, so the design keeps one device per role. The row needs a coupling many times stronger than the common-mode coupling at S, for example coupling transistors between the pairs as in a conventional quadrature VCO. That is a change of topology and of the plan, left open.
+
+## Bench settings and the time-step study
+
+The benches leave the npn13G2 switches at the kit's defaults, as the HBT sweep does: self-heating on (selft = 1, a thermal resistance of 3260 K/W at Nx = 4) and the excess-phase delay off (sw_nqs = 0). Self-heating stays on because each core dissipates about 6 mW and the bias point moves with it. The thermal time constant of a 4-emitter HBT is about 5 ns, so the short form runs 6 ns; the DC operating point already holds the resting heat, and only the change under oscillation settles during the run. sw_nqs = 1 moves f0 by -0.36% at tt and leaves the quadrature error alone (below), so it changes no row. The integration method is gear, and the maximum step 0.05 ps.
+
+Run: `python -m ondloopsizer.studies timestep --netlist cells/vco.spice --out build/studies` (part of `make characterise`) on the schematic of commit 4c339db. The osc transient at vtune 1.65 V, 6 ns, at the bench's step and at half of it:
+
+| Corner | f0 at 0.05 ps (GHz) | f0 at 0.025 ps (GHz) | Shift | Error at 0.05 ps (deg) | Error at 0.025 ps (deg) | Shift (deg) | Result |
+|---|---|---|---|---|---|---|---|
+| tt | 81.663 | 81.645 | -0.022% | 0.003 | 0.017 | +0.014 | pass |
+| slow_hot | 78.898 | 78.922 | +0.030% | 0.002 | 0.011 | +0.009 | pass |
+| fast_cold | 83.302 | 83.099 | -0.244% | 0.003 | 0.010 | +0.008 | fail |
+
+| tt at 0.05 ps | f0 (GHz) | Quadrature error (deg) |
+|---|---|---|
+| kit defaults | 81.663 | 0.003 |
+| sw_nqs = 1 on every npn13G2 | 81.367 | 0.002 |
+
+The quadrature error holds within 0.02 degrees everywhere, but f0 at fast_cold moves by 0.24% against the 0.1% of the plan, so the study fails there and the item stays open. The shift does not shrink with the step: at fast_cold f0 reads 83.13, 83.30 and 83.10 GHz at 0.1, 0.05 and 0.025 ps with the defaults, and 83.12, 83.21 and 82.98 GHz with sw_nqs = 1 (one-off runs of the same deck outside the study, not repeated by any command of the project). A drift of the run itself is not the cause: a 12 ns run at 0.05 ps moves by only 0.05% from 5 to 11 ns. An earlier version with a 20 kohm gate feed also drifted by 0.3% over 10 ns, because the gates settled with a time constant of about 5 ns; the 5 kohm feed removed most of that.
+
+## Start-up modes
+
+Run: `python -m ondloopsizer.studies modes --netlist cells/vco.spice --out build/studies` on the schematic of commit 4c339db. Both pairs start in phase: bases 0 and 1 are kicked together and bases 2 and 3 half a period later, with one pair 1 ps ahead of the other. Each run lasts 15 ns. The settling time is the end of the first 20-period window from which the quadrature error stays under 3 degrees.
+
+| Corner | vtune (V) | First pair | Sequence | Final error (deg) | Settled at (ns) |
+|---|---|---|---|---|---|
+| tt | 0.5 | A | +1 | 0.003 | 0.97 |
+| tt | 0.5 | B | -1 | 0.003 | 0.97 |
+| tt | 2.8 | A | +1 | 0.004 | 0.55 |
+| tt | 2.8 | B | -1 | 0.004 | 0.55 |
+| slow_hot | 0.5 | A | +1 | 0.009 | 1.64 |
+| slow_hot | 0.5 | B | -1 | 0.009 | 1.65 |
+| slow_hot | 2.8 | A | +1 | 0.003 | 0.60 |
+| slow_hot | 2.8 | B | -1 | 0.003 | 0.60 |
+| fast_cold | 0.5 | A | +1 | 0.067 | 5.66 |
+| fast_cold | 0.5 | B | -1 | 0.068 | 5.66 |
+| fast_cold | 2.8 | A | +1 | 0.046 | 0.77 |
+| fast_cold | 2.8 | B | -1 | 0.047 | 0.77 |
+
+Every start settles in quadrature, and the kick order sets the sequence, as the plan expects. fast_cold at the bottom of the band is the slowest case: it settles at 5.7 ns, close to the end of the 6 ns short form, which starts nearer to quadrature and so settles faster there (0.09 degrees at 6 ns).
+
+## Coil model risk
+
+The tank coil is sized by the current sheet, the model of record, and the sizer prints the Greenhouse sum of the same coil beside it: 60.0 pH against 44.8 pH. We do not resize the coil. Run: `python -m ondloopsizer.studies greenhouse --netlist cells/vco.spice --out build/studies` on the schematic of commit 4c339db, with the tank coil's d set to 18.53 um, where the current sheet gives 44.8 pH:
+
+| Corner | f at vtune 0.5 V (GHz) | f at vtune 2.8 V (GHz) | Rows that fail |
+|---|---|---|---|
+| tt | 87.65 | 99.37 | f_max, target_low |
+| slow_hot | 83.84 | 95.05 | f_max, target_low |
+| fast_cold | 89.99 | 101.98 | f_max, target_low |
+
+If the Greenhouse value is right, the band sits about 14% high and misses both 79 GHz at the bottom and 90 GHz at the top at every corner. This is a stated model risk of the datasheet. No field solver is on the machine, so no third method decides between the two.
