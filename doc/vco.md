@@ -218,3 +218,18 @@ The tank coil is sized by the current sheet, the model of record, and the sizer 
 | fast_cold | 89.99 | 101.98 | f_max, target_low |
 
 If the Greenhouse value is right, the band sits about 14% high and misses both 79 GHz at the bottom and 90 GHz at the top at every corner. This is a stated model risk of the datasheet. No field solver is on the machine, so no third method decides between the two.
+
+## CI cost
+
+Run: `.ci/run` on a clean clone of commit 9e080c6 with an empty HOME, under `taskset -c 0,1` (two cores), which passed with SIGNOFF OPEN:
+
+| Step | Minutes |
+|---|---|
+| Install (apt, tools) | 0.0 |
+| Install (python) | 0.4 |
+| Build (`make vco`, with the sizer's 27 short transients) | 4.8 |
+| pytest | 0.6 |
+| signoff (osc, tune and mc on the schematic: 55 transients of 6 ns) | 31.5 |
+| Total | 37.3 |
+
+One schematic transient of the short form costs about 1.15 core-minutes at the 0.05 ps step (31.5 minutes on two cores for 55 transients, with their post scripts), against the 0.7 core-minutes that the plan allows for an extracted one. The 40 mismatch samples are 73% of it. With the extracted netlist, pnoise, the faults and the charge pump still to come, the plan's 52 minutes will not hold at this step: the step must be settled first (the time-step study still fails at fast_cold), and then the short form shortened towards 5.5 ns or the mismatch run cut in periods, never in samples or corners.
