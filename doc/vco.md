@@ -1,6 +1,6 @@
 # 80 GHz quadrature VCO
 
-The VCO is four identical quarter cells around a star centre S. Each quarter is a Colpitts stage: an npn13G2 core whose base coil runs to S, C2 from the emitter to the pair node, an npn13G2 tail source, an npn13G2 cascode and an rppd collector load. Quarters 0 and 2 form pair A and quarters 1 and 3 pair B. The pairs are coupled only through the common-mode networks at S, which make the in-phase state lossy at the second harmonic, so the fundamentals settle in quadrature. The cell `vco` in `cells/vco.spice` is written by the sizer (`make vco`, which runs `ondloopsizer size`) from `designs/vco.toml` and the HBT sweep. It holds only kit devices and our `inductor2` coils; the bench supplies vcc, vtune, the loads and their DC blocks.
+The VCO is four identical quarter cells around a star centre S. Each quarter is a Colpitts stage: an npn13G2 core whose base coil runs to S, C2 from the emitter to the pair node, an npn13G2 tail source, an npn13G2 cascode and an rppd collector load. Quarters 0 and 2 form pair A and quarters 1 and 3 pair B. The pairs are coupled through the common-mode network at S, which makes the in-phase state lossy at the second harmonic, so the fundamentals settle in quadrature. The cell `vco` in `cells/vco.spice` is written by the sizer (`make vco`, which runs `ondloopsizer size`) from `designs/vco.toml` and the HBT sweep. It holds only kit devices and our `inductor2` coils; the bench supplies vcc, vtune, the loads and their DC blocks.
 
 This note is the start of the datasheet. Every figure names the run that made it. The layout is not drawn yet, so every figure here is of the schematic.
 
@@ -22,9 +22,9 @@ Each quarter holds:
 - the core HBT, its base coil to S (one-turn square `inductor2` on TopMetal2), and C2 (cap_cmim) from its emitter to the pair node XA or XB;
 - the tail HBT with an rppd degeneration of 0.1 V;
 - the cascode HBT, whose base line is common to all quarters, and the rppd load from its collector to the pair's 160 GHz node;
-- the varactor, an sg13_lv_nmos whose source, drain and body sit on a local well node, coupled to the base by a cap_cmim. The gate is fed from the gate bias line through 20 kohm. The local well has its own 2 pF decoupling and a 10 kohm feed from the tuning line.
+- the varactor, an sg13_lv_nmos whose source, drain and body sit on a local well node, coupled to the base by a cap_cmim. The gate is fed from the gate bias line through 5 kohm. The local well has its own 2 pF decoupling and a 10 kohm feed from the tuning line.
 
-The local well decoupling was added after an early version with one shared well node drifted towards the in-phase state at the bottom of the tuning range. There the varactors are deepest in inversion, and a shared channel node coupled the four quarters at the second harmonic.
+The local well decoupling was added after an early version with one well node for all four varactors drifted towards the in-phase state at the bottom of the tuning range, where the varactors are deepest in inversion. With a local node per quarter it does not.
 
 The top cell adds the bias generator, the pair-node feeds (2 kohm rppd to ground, so that XA and XB float at f0), the S network, the two 160 GHz feed coils from vcc and the two varactor dividers.
 
@@ -44,7 +44,7 @@ The sizer works in the order of the plan's procedure. Its own ngspice runs each 
 6. Start-up. The impedance into the base of quarter 0 at 80 GHz, with the coils of pair A opened and the varactor branch and bias feeds in place, gives the negative resistance of the core. Its ratio to the coil's series resistance must be at least 2 at slow_hot at both tuning ends, or the sizer stops.
 7. Headroom. Operating points at slow_hot (3.135 V) and fast_cold (3.465 V), with the extremes of the corner transients, give the table below. Any HBT over 1.6 V, or a tail under 0.3 V, stops the sizer.
 
-The sizer's transients use a 0.1 ps step and 3 ns, to keep `make vco` short; the benches use 0.05 ps and 6 ns. The band margin of 0.6% covers the difference, which was 0.12% in f0 at tt (time-step study below).
+The sizer's transients use a 0.1 ps step and 3 ns, to keep `make vco` short; the benches use 0.05 ps and 6 ns. The band margin of 0.6% covers the difference: at tt the sizer puts the band at 77.03 to 85.53 GHz and the tune bench measures 77.09 to 85.60 GHz (figures below).
 
 Output of `make vco` (`build/vco/sizing.json`) on the default design:
 
