@@ -11,7 +11,7 @@ import numpy as np
 from scipy import optimize
 
 from . import corners as cornerlib
-from . import flow, hbt, kit, ngspice, schematic, spiral, varactor, waveform
+from . import flow, hbt, kit, ngspice, schematic, spiral, studies, varactor, waveform
 
 GENERATOR = "python -m ondloopsizer.sizer"
 INDUCTOR_MODEL = Path("models/inductor2.spice")
@@ -291,24 +291,14 @@ def band_targets(spread, margin, limits=None):
     return low * 1e9, (high_lowest + high_highest) / 2 * 1e9
 
 
-def kick_lines(centre_hz):
-    """The bench's start: 1 mA pulses into the bases a quarter period apart, pair B 20 degrees late."""
-    period = 1 / centre_hz * 1e12
-    lines = []
-    for k in range(4):
-        t = 5 + k * period / 4 + (20 / 360 * period if k % 2 else 0)
-        lines.append(f"ikick{k} 0 xdut.base{k} pulse(0 1m {t:.4f}p 0.5p 0.5p 1p 1)")
-    return "\n".join(lines) + "\n"
-
-
 SWING_NODES = {"emit": "v(xdut.xq0.emit)", "coll": "v(xdut.xq0.coll)", "tail": "v(xdut.xq0.tail_e)",
                "out": "v(out0)", "base": "v(xdut.base0)", "load": "v(load0)"}
 
 
-def transient(bench, sizing, corner, vtune, centre_hz):
+def transient(bench, sizing, corner, vtune, kicks):
     """f0 and the peak voltages of quarter 0 in a short transient of the cell, over its last 0.6 ns."""
     saved = " ".join(SWING_NODES.values())
-    body = (kick_lines(centre_hz) + ".option method=gear\n.control\n"
+    body = ("\n".join(kicks) + "\n.option method=gear\n.control\n"
             f"tran {TRANSIENT_STEP_PS}p {TRANSIENT_STOP_NS}n {TRANSIENT_STOP_NS - 0.6}n {TRANSIENT_STEP_PS}p\n"
             f"write osc.raw {saved}\n.endc")
     _, folder = bench.run("tran", schematic.netlist(sizing, "sizer bench"), corner, body, vtune)
@@ -325,12 +315,17 @@ def transient(bench, sizing, corner, vtune, centre_hz):
             "vbc_peak_v": float(np.max(v["base"] - v["coll"]))}
 
 
-def band_frequencies(bench, sizing, ends, centre_hz):
+def band_frequencies(bench, sizing, ends):
     """Transients at both tuning ends and mid tuning at every corner. The band uses the ends; the headroom uses all."""
     jobs = [(corner, end, vtune) for corner in BAND_CORNERS for end, vtune in ends.items()]
+    # The start is the osc bench's own kick, so that the sizer sees the state that the bench measures.
+    try:
+        kicks = studies.kick_lines(studies.read_bench())
+    except studies.StudyError as error:
+        raise SizingError(str(error)) from None
     workers = max(1, min(len(jobs), os.cpu_count() or 1))
     with ThreadPoolExecutor(workers) as pool:
-        found = list(pool.map(lambda job: transient(bench, sizing, job[0], job[2], centre_hz), jobs))
+        found = list(pool.map(lambda job: transient(bench, sizing, job[0], job[2], kicks), jobs))
     result = {corner: {} for corner in BAND_CORNERS}
     for (corner, end, _), run in zip(jobs, found):
         result[corner][end] = run
@@ -376,11 +371,10 @@ def place_band(bench, design, sizing, per_um_ff):
     tunings = dict(ends, mid=round((vco["vtune_min_v"] + vco["vtune_max_v"]) / 2, 3))
     values = sizing["values"]
     margin = design["band"]["margin_pct"] / 100
-    centre = vco["centre_ghz"] * 1e9
     inductance = sizing["tank_coil"]["leff_ph"] * 1e-12
     history = []
     for _ in range(BAND_STEPS):
-        runs = band_frequencies(bench, sizing, tunings, centre)
+        runs = band_frequencies(bench, sizing, tunings)
         frequencies = {corner: {end: found[end]["frequency"] for end in ends} for corner, found in runs.items()}
         spread = {corner: {end: frequencies[corner][end] / frequencies["tt"][end] - 1 for end in ends}
                   for corner in BAND_CORNERS if corner != "tt"}
