@@ -13,7 +13,11 @@ coil model, and rows 21 on come from the design of the quadrature core on its
 schematic and its review. The last column names the test or run that covers
 each finding, and for those not built yet the pending rows that carry the work.
 Runs named "signoff spec run" are ``signoff run signoff/vco.toml --only spec``
-on the committed schematic; their figures are in the VCO note.
+on the committed schematic; their figures are in the VCO note. The failing
+cases of rows 21 to 26 were measured during the design, with the osc bench's
+deck on earlier versions of the schematic (the sizer's output before commit
+5f59f2c, and one-off variants of it), and no command of the project repeats
+them; rows 27 to 31 quote the outside reviewer's own runs.
 
 .. list-table::
    :header-rows: 1
