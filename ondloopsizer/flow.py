@@ -5,10 +5,13 @@ from pathlib import Path
 
 from . import spiral, tomlfile
 from .layout import coil as drawing
+from .layout import quarter
 
 DESIGN = Path("designs/vco.toml")
 CENTRE_RANGE_GHZ = (60.0, 110.0)
 DIAMETER_STEP = 0.01  # um, so that d/2 stays on the 5 nm grid
+LEAD_ITERATIONS = 20
+LEAD_THICKNESS_UM = 3.0  # TopMetal2, as the inductor2 model takes it
 
 
 class DesignError(ValueError):
@@ -30,15 +33,28 @@ def read_design(path=DESIGN):
     return design
 
 
+def coil_leads(coil):
+    """The TopMetal2 leads that the quarter cell draws from this coil to S and to the core's base."""
+    return quarter.leads(drawing.CoilShape(w=coil.w, s=coil.s, d=coil.d, turns=coil.turns))
+
+
 def size_coil(design):
-    """The tank coil for the design's inductance at its centre frequency, d rounded to the drawing grid."""
+    """The tank coil whose inductance with the quarter's feed leads is the design's at its centre frequency,
+    d rounded to the drawing grid. The lead length follows the coil's size, so the two are iterated."""
     part = design["tank_coil"]
     if part["shape"] != "square" or part["turns"] != 1:
         raise DesignError("only one-turn square tank coils are drawn")
-    sized = spiral.size_for_inductance(part["inductance_ph"], part["width_um"], part["space_um"], part["turns"],
-                                       part["shape"], design["vco"]["centre_ghz"] * 1e9)
-    d = round(sized.d / DIAMETER_STEP) * DIAMETER_STEP
-    return spiral.Coil(part["shape"], part["width_um"], part["space_um"], round(d, 6), part["turns"])
+    lead_ph, coil = 0.0, None
+    for _ in range(LEAD_ITERATIONS):
+        sized = spiral.size_for_inductance(part["inductance_ph"] - lead_ph, part["width_um"], part["space_um"],
+                                           part["turns"], part["shape"], design["vco"]["centre_ghz"] * 1e9)
+        d = round(sized.d / DIAMETER_STEP) * DIAMETER_STEP
+        found = spiral.Coil(part["shape"], part["width_um"], part["space_um"], round(d, 6), part["turns"])
+        if found == coil:
+            return coil
+        coil = found
+        lead_ph = spiral.self_inductance(coil_leads(coil).total_um, coil.w, LEAD_THICKNESS_UM) * 1e12
+    raise DesignError(f"the coil and its leads did not settle in {LEAD_ITERATIONS} steps")
 
 
 def build_coil(design_path, sizing_path, gds_path, schematic_path):

@@ -80,7 +80,8 @@ def mos(name, model, d, g, s, b, part):
 
 
 def coil(name, a, b, part):
-    return f"{name} {a} {b} gnd inductor2 w={part['w_um']:g}u s={part['s_um']:g}u d={part['d_um']:g}u nr_r={part['turns']}"
+    line = f"{name} {a} {b} gnd inductor2 w={part['w_um']:g}u s={part['s_um']:g}u d={part['d_um']:g}u nr_r={part['turns']}"
+    return line + (f" lead={part['lead_um']:g}u" if part.get("lead_um") else "")
 
 
 # CELLS

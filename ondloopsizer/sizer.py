@@ -250,7 +250,8 @@ def one_port(bench, sizing, corner, vtune, start_hz, stop_hz, points):
     """Impedance into the base of quarter 0, half the differential drive of bases 0 and 2, coils opened there."""
     coil = sizing["tank_coil"]
     body = (f"ipos 0 xdut.base0 dc 0 ac 1\nineg 0 xdut.base2 dc 0 ac 1 180\n"
-            f"vcoil coil 0 dc 0 ac 1\nxcoil coil 0 0 inductor2 w={coil['w_um']:g}u s={coil['s_um']:g}u d={coil['d_um']:g}u nr_r=1\n"
+            f"vcoil coil 0 dc 0 ac 1\nxcoil coil 0 0 inductor2 w={coil['w_um']:g}u s={coil['s_um']:g}u d={coil['d_um']:g}u nr_r=1 "
+            f"lead={coil['lead_um']:g}u\n"
             f".control\nop\nac lin {points} {start_hz:.6e} {stop_hz:.6e}\n"
             "let zcore = (v(xdut.base0) - v(xdut.base2)) / 2\nlet zcoil = 1 / (-i(vcoil))\n"
             "let rcore = real(zcore)\nlet xcore = imag(zcore)\nlet rcoil = real(zcoil)\nlet xcoil = imag(zcoil)\n"
@@ -537,9 +538,12 @@ def size(design_path, sweep_folder, work):
     coil = flow.size_coil(design)
     centre = vco["centre_ghz"] * 1e9
     tank = spiral.figures(coil, centre)
+    lead_um = flow.coil_leads(coil).total_um
+    lead_ph = spiral.self_inductance(lead_um, coil.w, flow.LEAD_THICKNESS_UM) * 1e12
     sizing = {"generator": GENERATOR, "design": str(design_path), "core": core,
               "tank_coil": {"shape": coil.shape, "turns": coil.turns, "w_um": coil.w, "s_um": coil.s, "d_um": coil.d,
-                            "leff_ph": round(tank.leff * 1e12, 3), "q": round(tank.q, 2),
+                            "lead_um": lead_um, "coil_ph": round(tank.leff * 1e12, 3), "lead_ph": round(lead_ph, 3),
+                            "leff_ph": round(tank.leff * 1e12 + lead_ph, 3), "q": round(tank.q, 2),
                             "greenhouse_ph": round(spiral.greenhouse_inductance(coil) * 1e12, 3)},
               "feed_coil": {"shape": "square", "turns": 1, "w_um": design["feed_coil"]["width_um"],
                             "s_um": design["feed_coil"]["space_um"], "d_um": 14.0},

@@ -8,12 +8,14 @@ CASES = Path(__file__).parent / "cases" / "designs"
 DESIGN = Path(__file__).parent.parent / "designs" / "vco.toml"
 
 
-def test_default_design_gives_the_60_ph_coil():
+def test_default_design_gives_60_ph_with_the_leads():
     coil = flow.size_coil(flow.read_design(DESIGN))
     assert (coil.shape, coil.w, coil.s, coil.turns) == ("square", 4.0, 2.0, 1)
     assert round(coil.d / 0.01) * 0.01 == pytest.approx(coil.d)
     leff = spiral.figures(coil, 80e9).leff * 1e12
-    assert leff == pytest.approx(60.0, abs=0.1)
+    lead = spiral.self_inductance(flow.coil_leads(coil).total_um, coil.w, flow.LEAD_THICKNESS_UM) * 1e12
+    assert 8.0 < lead < 16.0
+    assert leff + lead == pytest.approx(60.0, abs=0.3)
 
 
 @pytest.mark.parametrize("name", ["lowest_centre.toml", "highest_centre.toml"])

@@ -298,13 +298,13 @@ def test_model_constants_follow_the_stack():
     assert constants["gsubarea"] == pytest.approx(1 / (spiral.SUBSTRATE_RESISTIVITY * thickness), rel=1e-6)
 
 
-def run_model(folder, coil, shunts, grounded=True, fskin=80e9):
+def run_model(folder, coil, shunts, grounded=True, fskin=80e9, lead=0.0):
     octagon = 1 if coil.shape == "octagon" else 0
     deck = "\n".join([
         "inductor2 against the Python model",
         f".include {MODEL}",
         f"X1 p m 0 inductor2 w={coil.w}u s={coil.s}u d={coil.d}u nr_r={coil.turns} shunts={shunts} "
-        f"fskin={fskin:g} octagon={octagon}",
+        f"fskin={fskin:g} octagon={octagon} lead={lead:g}u",
         "Vshort m 0 dc 0" if grounded else "",
         "V1 p 0 dc 0 ac 1",
         ".control",
@@ -342,6 +342,26 @@ def test_ngspice_shunts_open_end(tmp_path, coil):
     expected = 1 / (y[0, 0] - y[0, 1] * y[1, 0] / y[1, 1])
     assert z.imag == pytest.approx(expected.imag, rel=0.01)
     assert z.real == pytest.approx(expected.real, rel=0.01)
+
+
+@pytest.mark.parametrize("lead_um", [5.5, 24.285])
+def test_ngspice_leads_add_the_bar_inductance(tmp_path, lead_um):
+    omega = 2 * math.pi * 80e9
+    coil = Coil("square", 4.0, 2.0, 19.57, 1)
+    bare = run_model(tmp_path / "bare", coil, 0)
+    led = run_model(tmp_path / "led", coil, 0, lead=lead_um)
+    # Grover's bar of 4 um by 3 um TopMetal2, written out: 2e-7 H/m * l * (ln(2 l / (w + t)) + 1/2 + (w + t) / (3 l))
+    bar = 2e-7 * lead_um * 1e-6 * (math.log(2 * lead_um / 7.0) + 0.5 + 7.0 / (3 * lead_um))
+    assert (led.imag - bare.imag) / omega == pytest.approx(bar, rel=0.01)
+    assert led.real == pytest.approx(bare.real, rel=1e-3)
+
+
+def test_ngspice_leads_add_resistance_to_the_schematic(tmp_path):
+    coil = Coil("square", 4.0, 2.0, 19.57, 1)
+    bare = run_model(tmp_path / "bare", coil, 1)
+    led = run_model(tmp_path / "led", coil, 1, lead=24.285)
+    # 3.3e-8 ohm m over the skin ring of 4 um by 3 um at 80 GHz (depth 0.323 um, 4.20 um2), 24.285 um long
+    assert led.real - bare.real == pytest.approx(0.196, rel=0.05)
 
 
 def test_ngspice_refuses_zero_fskin(tmp_path):

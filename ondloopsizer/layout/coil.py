@@ -142,6 +142,6 @@ def ring_area(shape):
 
 def schematic(shape, name="tank_coil", ports=("la", "lb", "sub")):
     """The cell's netlist, with sizes as the kit's LVS deck reports them."""
-    sizes = f"w={shape.w:g}u s={shape.s:g}u d={shape.d:g}u nr_r={shape.turns}"
+    sizes = f"w={shape.w:g}u s={shape.s:g}u d={shape.d:g}u nr_r={shape.turns} lead={2 * shape.lead_out:g}u"
     lines = [f".subckt {name} {' '.join(ports)}", f"L1 {ports[0]} {ports[1]} {ports[2]} inductor2 {sizes}", f".ends {name}"]
     return "\n".join(lines) + "\n"
