@@ -1,8 +1,9 @@
 PYTHON := .venv/bin/python
 TOOL := .venv/bin/ondloopsizer
 CELL_PORTS := la lb sub
+QUARTER_PORTS := base s x vcb tb gate_bias well p160 out gnd
 
-.PHONY: all vco hbt coil rules extract size characterise test signoff clean
+.PHONY: all vco hbt coil rules extract size devices quarter quarter-rules quarter-extract backannotate characterise test signoff clean
 
 all: vco
 
@@ -14,7 +15,7 @@ $(VENV): pyproject.toml
 	.venv/bin/pip install --quiet -e ".[test]"
 	touch $@
 
-vco: hbt coil rules extract size
+vco: hbt coil rules extract size devices quarter quarter-rules quarter-extract
 
 hbt: $(VENV)
 	$(TOOL) sweep --out build/hbt
@@ -34,6 +35,25 @@ extract: coil
 size: hbt
 	$(TOOL) size --design designs/vco.toml --sweep build/hbt --out build/vco/sizing.json --schematic cells/vco.spice \
 		--work build/vco/work
+
+devices: size
+	$(PYTHON) -m ondloopsizer.layout.devices --schematic cells/vco.spice --out build/gds/devices.gds --work build/devices
+
+quarter: devices
+	$(PYTHON) -m ondloopsizer.layout.quarter --schematic cells/vco.spice --devices build/gds/devices.gds \
+		--gds build/gds/vco_quarter.gds
+
+quarter-rules: quarter
+	$(PYTHON) -m ondloopsizer.layout.coilrules --gds build/gds/vco_quarter.gds --schematic cells/vco.spice \
+		--top vco_quarter --report build/vco/quarter_rules.txt
+
+quarter-extract: quarter
+	$(TOOL) extract --gds build/gds/vco_quarter.gds --schematic cells/vco.spice --top vco_quarter \
+		--ports "$(QUARTER_PORTS)" --out build/extract/vco_quarter.spice --work build/extract/vco_quarter
+
+backannotate: quarter-extract
+	$(PYTHON) -m ondloopsizer.backannotate --schematic cells/vco.spice --quarter build/extract/vco_quarter.spice \
+		--corner tt --out build/backannotate
 
 characterise: size
 	$(PYTHON) -m ondloopsizer.studies all --netlist cells/vco.spice --out build/studies

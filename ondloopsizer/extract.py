@@ -1,6 +1,7 @@
 import argparse
 import dataclasses
 import json
+import math
 import re
 import subprocess
 import sys
@@ -9,6 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 import klayout.pex as pex
+import numpy as np
 
 from . import itf, kit
 from .layout import load, read_gds
@@ -20,7 +22,27 @@ VIAS = {"cont": ("gatpoly", "metal1", "Cont"), "via1": ("metal1", "metal2", "Via
         "via3": ("metal3", "metal4", "Via3"), "via4": ("metal4", "metal5", "Via4"),
         "topvia1": ("metal5", "topmetal1", "TopVia1"), "topvia2": ("topmetal1", "topmetal2", "TopVia2")}
 LABELS = {name: f"{name}_text" for name in CONDUCTORS if name != "gatpoly"}
+
+# The kit's device classes in lower case, as its deck names them, with our model names
 INDUCTOR_CLASSES = {"inductor": "inductor2"}
+NPN_CLASSES = {"npn13g2": "npn13G2", "npn13g2l": "npn13G2L", "npn13g2v": "npn13G2V"}
+MOS_CLASSES = {name: name for name in ("sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos")}
+RESISTOR_CLASSES = {name: name for name in ("rppd", "rsil", "rhigh")}
+CAPACITOR_CLASSES = {"cap_cmim": "cap_cmim"}
+TAP_CLASSES = ("ptap1", "ntap1")
+
+# Schematic models and the element letter and class name that the kit's reader wants
+KIT_ELEMENTS = {"inductor2": ("L", "inductor"), "cap_cmim": ("C", "cap_cmim"),
+                **{model.lower(): ("Q", model) for model in NPN_CLASSES.values()},
+                **{model: ("M", model) for model in MOS_CLASSES},
+                **{model: ("R", model) for model in RESISTOR_CLASSES}}
+NPN13G2_EMITTER = "we=0.07u le=0.9u"  # the deck only finds this fixed emitter
+
+MERGE_OHMS = 1e-3        # terminals closer than this share a node
+COUPLING_REACH = 4       # times the layer's minimum spacing
+TOUCH = 0.01             # um, reach of a contact to shapes that only touch it
+OPEN_SIEMENS = 1e-12
+MESH_MIN_B = 1.0         # shortest edge over circumradius of each triangle, 30 degrees at least
 
 
 class ExtractionError(RuntimeError):
@@ -29,11 +51,36 @@ class ExtractionError(RuntimeError):
 
 # KIT LVS RUN
 
+def statements(text):
+    """The lines of a SPICE text with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def kit_schematic(source, target):
-    """The schematic as the kit's deck reads it: our inductor2 lines name the kit's device class."""
-    text = Path(source).read_text()
-    text = re.sub(r"(?im)^(L\S*(?:\s+\S+){3}\s+)inductor2\b", r"\1inductor", text)
-    Path(target).write_text(text)
+    """The schematic as the kit's deck reads it: device lines start with the kit's element letter and name its class.
+
+    The whole instance name follows the letter (xcore becomes Qxcore), because the kit's reader drops the letter.
+    """
+    lines = []
+    for line in statements(Path(source).read_text()):
+        words = line.split()
+        models = [index for index, word in enumerate(words[1:], 1) if "=" not in word]
+        if words and words[0][0] in "xXlL" and len(models) >= 2:
+            model = words[models[-1]].lower()
+            letter, kit_class = KIT_ELEMENTS.get(model, (None, None))
+            if letter and words[0][0].upper() in ("X", letter):
+                words = [letter + words[0], *words[1:models[-1]], kit_class, *words[models[-1] + 1:]]
+                if model == "npn13g2" and not any(word.lower().startswith(("we=", "le=")) for word in words):
+                    words.append(NPN13G2_EMITTER)
+                line = " ".join(words)
+        lines.append(line)
+    Path(target).write_text("\n".join(lines) + "\n")
     return target
 
 
@@ -59,6 +106,48 @@ def run_kit_lvs(gds, schematic, top, folder, timeout=900):
     return database
 
 
+def read_database(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractionError(f"no LVS database at {path}")
+    database = db.LayoutVsSchematic()
+    try:
+        database.read(str(path))
+    except RuntimeError as error:
+        raise ExtractionError(f"cannot read {path}: {error}") from None
+    return database
+
+
+def spellings(schematic):
+    """{lower case: as written} of the words of a schematic, to give names back the case that the kit's reader drops."""
+    if schematic is None:
+        return {}
+    if not Path(schematic).is_file():
+        raise ExtractionError(f"no schematic at {schematic}")
+    return {word.lower(): word for word in re.findall(r"[^\s=()]+", Path(schematic).read_text())}
+
+
+def cross_reference(database, circuit):
+    """({net cluster id: schematic net}, {device id: schematic device}) of what the kit's comparison paired."""
+    nets, devices = {}, {}
+    xref = database.xref()
+    if xref is None:
+        return nets, devices
+    # A pair that differs in a parameter or a connection is still the comparison's pairing, so its name is kept.
+    paired = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning,
+              db.NetlistCrossReference.Mismatch)
+    for pair in xref.each_circuit_pair():
+        if pair.first() is None or pair.first().name != circuit.name:
+            continue
+        for net_pair in xref.each_net_pair(pair):
+            if net_pair.first() is not None and net_pair.second() is not None and net_pair.status() in paired:
+                nets[net_pair.first().cluster_id] = net_pair.second()
+        for device_pair in xref.each_device_pair(pair):
+            if device_pair.first() is not None and device_pair.second() is not None and device_pair.status() in paired:
+                devices[device_pair.first().id()] = device_pair.second()
+    return nets, devices
+
+
 # GEOMETRY
 
 def gds_regions(gds, top, dbu):
@@ -81,21 +170,27 @@ def gds_regions(gds, top, dbu):
     return regions, labels
 
 
-def matched_layers(database, regions):
-    """{conductor or via: lvsdb layer name}, the connectivity layer that lies on each drawn layer."""
+def matched_layers(database, regions, circuit):
+    """{conductor or via: lvsdb layer name}, the connectivity layer that lies on each drawn layer.
+
+    A device layer can lie on a drawn one as well (the body of a poly resistor), so the layer chosen is the
+    one that carries the most net geometry.
+    """
     markers = regions.get("ind", db.Region())
+    nets = list(circuit.each_net())
+    layers = {layer: database.layer_by_name(layer) for layer in database.layer_names()}
     found = {}
     for name in [*CONDUCTORS, *VIAS]:
         drawn = regions.get(name)
         if drawn is None or drawn.is_empty():
             continue
         best, best_area = None, 0
-        for layer in database.layer_names():
-            region = database.layer_by_name(layer)
+        for layer, region in layers.items():
             if region.is_empty() or not (region - drawn).is_empty() or not (region & markers).is_empty():
                 continue
-            if region.area() > best_area:
-                best, best_area = layer, region.area()
+            wired = sum(database.shapes_of_net(net, region, True).area() for net in nets)
+            if wired > best_area:
+                best, best_area = layer, wired
         outside = drawn - markers
         if best is None and not outside.is_empty():
             raise ExtractionError(f"the kit's LVS database has no connectivity layer for {name}")
@@ -104,8 +199,271 @@ def matched_layers(database, regions):
     return found
 
 
+def substrate_net(areas):
+    """The net with the most area on the layer that covers the chip, {net: area}. A local p-well under an isolated
+    device lies on that layer too, but only the substrate spans the chip."""
+    if not areas or max(areas.values()) <= 0:
+        return None
+    return max(areas, key=lambda cluster: areas[cluster])
+
+
 def perimeter(region):
     return sum(polygon.perimeter() for polygon in region.merged().each())
+
+
+def centre(box):
+    return ((box.left + box.right) / 2, (box.bottom + box.top) / 2)
+
+
+def label_port(regions, conductor, x, y, metal, stack, dbu):
+    """The port polygon of a label: its pin shape on the conductor, else a square of the layer's minimum width.
+
+    A point port would carry a spreading resistance that grows as the mesh gets finer.
+    """
+    point = db.Point(x, y)
+    pins = [polygon for polygon in regions.get(f"{conductor}_pin", db.Region()).each() if polygon.inside(point)]
+    if pins:
+        port = db.Region(pins) & metal
+    else:
+        half = max(1, round(stack.conductor(CONDUCTORS[conductor]).wmin / 2 / dbu))
+        port = db.Region(db.Box(x - half, y - half, x + half, y + half)) & metal
+    pieces = [polygon for polygon in port.each() if polygon.inside(point)]
+    return db.Region(pieces) if pieces else port
+
+
+def footprint(database, device, halo):
+    """Region of a device's abstracts, those it was combined from included, grown by halo (dbu)."""
+    layout = database.internal_layout()
+    to_dbu = db.CplxTrans(layout.dbu).inverted()
+    boxes = db.Region()
+    placements = [(device.device_abstract, db.DCplxTrans())]
+    placements += [(ref.device_abstract, ref.trans) for ref in device.each_combined_abstract()]
+    for abstract, offset in placements:
+        box = layout.cell(abstract.cell_index()).dbbox().transformed(device.trans * offset)
+        boxes.insert(box.transformed(to_dbu))
+    return boxes.sized(halo)
+
+
+# CAPACITANCE
+
+def lateral_permittivity(stack, name):
+    """Relative permittivity beside a conductor: the dielectrics over its thickness, taken in parallel."""
+    bottom, top = stack.height(name)
+    weighted = covered = 0.0
+    for layer in stack.dielectrics:
+        overlap = min(top, layer.bottom + layer.thickness) - max(bottom, layer.bottom)
+        if overlap > 0:
+            weighted += overlap * layer.er
+            covered += overlap
+    if covered < (top - bottom) - 1e-9:
+        raise ExtractionError(f"{name} is not embedded in the stack's dielectrics")
+    return weighted / covered
+
+
+def coupling_cap_per_um(stack, name, spacing):
+    """Sidewall capacitance in F per um of two facing edges of one conductor layer at spacing um."""
+    if spacing <= 0:
+        raise ExtractionError(f"{name}: spacing must be positive, not {spacing}")
+    thickness = stack.conductor(name).thickness
+    return itf.EPSILON_0 * lateral_permittivity(stack, name) * thickness / spacing * 1e-6
+
+
+def coupling_reach(stack, name):
+    """The spacing in um below which two wires of a layer couple."""
+    return COUPLING_REACH * stack.conductor(name).smin
+
+
+def facing_edges(first, second, reach):
+    """(distance, length, (x, y)) in dbu of each stretch where an edge of first faces one of second closer than reach."""
+    if first.is_empty() or second.is_empty() or not first.bbox().enlarged(reach, reach).overlaps(second.bbox()):
+        return []
+    pairs = first.separation_check(second, reach, False, db.Region.Projection)
+    found = []
+    for pair in pairs.each():
+        length = (pair.first.length() + pair.second.length()) / 2
+        if length > 0:
+            found.append((pair.distance(), length, centre(pair.bbox())))
+    return found
+
+
+# RESISTANCE
+
+def resistor_tech(stack):
+    ids = {name: n for n, name in enumerate([*CONDUCTORS, *VIAS])}
+    tech = pex.RExtractorTech()
+    for name, itf_name in CONDUCTORS.items():
+        conductor = pex.RExtractorTechConductor()
+        conductor.layer, conductor.resistance = ids[name], stack.sheet_resistance(itf_name)
+        # Square counting gives 0 ohm for a piece that is no longer than it is wide, such as a short wide feed.
+        # The plain mesh of a wide plate gave a 3 um feed a tenth of its resistance, so its angles are bounded.
+        conductor.algorithm = pex.RExtractorTechConductor.Tesselation
+        conductor.triangulation_min_b = MESH_MIN_B
+        tech.add_conductor(conductor)
+    for name, (lower, upper, itf_name) in VIAS.items():
+        via = stack.via(itf_name)
+        cut = pex.RExtractorTechVia()
+        cut.cut_layer, cut.bottom_conductor, cut.top_conductor = ids[name], ids[lower], ids[upper]
+        cut.resistance = via.rpv * via.area  # ohm um2
+        tech.add_via(cut)
+    return tech, ids
+
+
+def union_find(count):
+    parent = list(range(count))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    return parent, find
+
+
+def reduce_network(edges, named, net):
+    """Groups of named nodes and the resistors between groups, for a resistor network.
+
+    edges holds (a, b, ohms) with a and b keys; named lists the keys to keep. Inner nodes are eliminated, floating
+    pieces with no named node dropped, and named nodes joined while a resistor between them is below MERGE_OHMS.
+    """
+    keys = list(dict.fromkeys([*named, *(key for a, b, _ in edges for key in (a, b))]))
+    index = {key: i for i, key in enumerate(keys)}
+    parent, find = union_find(len(keys))
+    for a, b, _ in edges:
+        parent[find(index[a])] = find(index[b])
+    roots = {find(index[key]) for key in named}
+    if len(roots) != 1:
+        raise ExtractionError(f"the R extraction left {net} in pieces")
+    keep = [i for i in range(len(keys)) if find(i) in roots]
+    position = {i: n for n, i in enumerate(keep)}
+    matrix = np.zeros((len(keep), len(keep)))
+    for a, b, ohms in edges:
+        i, j = position.get(index[a]), position.get(index[b])
+        if i is None or i == j:
+            continue
+        # A tesselated sheet can give a negative resistor where a triangle is obtuse, so only zero is refused.
+        if ohms == 0:
+            raise ExtractionError(f"the R extraction of {net} gave a resistor of 0 ohm")
+        matrix[[i, j], [i, j]] += 1 / ohms
+        matrix[i, j] -= 1 / ohms
+        matrix[j, i] -= 1 / ohms
+    ports = len(named)
+    reduced = matrix[:ports, :ports]
+    if len(keep) > ports:
+        inner = matrix[ports:, ports:]
+        reduced = reduced - matrix[:ports, ports:] @ np.linalg.solve(inner, matrix[ports:, :ports])
+
+    groups = [[key] for key in named]
+    while True:
+        conductance = -reduced.copy()
+        np.fill_diagonal(conductance, 0)
+        i, j = np.unravel_index(np.argmax(conductance), conductance.shape)
+        if len(groups) < 2 or conductance[i, j] <= 1 / MERGE_OHMS:
+            break
+        i, j = min(i, j), max(i, j)
+        groups[i] += groups.pop(j)
+        reduced[i, :] += reduced[j, :]
+        reduced[:, i] += reduced[:, j]
+        reduced = np.delete(np.delete(reduced, j, axis=0), j, axis=1)
+    resistors = [(i, j, 1 / -reduced[i, j]) for i in range(len(groups)) for j in range(i + 1, len(groups))
+                 if -reduced[i, j] > OPEN_SIEMENS]
+    return groups, resistors
+
+
+def group_names(groups, net):
+    """The node name of each group of a net. Every net keeps its own name on one node, so that benches and probes
+    can name it: the labelled group's, else the group with the most terminals."""
+    titles = [net if net in group else group[0] if len(group) == 1 else sorted(group)[0] for group in groups]
+    if net not in titles:
+        main = max(range(len(groups)), key=lambda n: (len(groups[n]), -n))
+        titles[main] = net
+    return titles
+
+
+def nearest(places, point):
+    """The node of [(node, [(x, y)])] with a spot closest to point; a node without spots is taken last."""
+    if not places:
+        raise ExtractionError("a net has no node")
+    return min(places, key=lambda item: min((math.dist(point, spot) for spot in item[1]), default=math.inf))[0]
+
+
+# DEVICES
+
+def number(value):
+    return format(round(value + 0.0, 4), ".10g")
+
+
+def written(device):
+    """(model, {terminal, in our order: the conductors that it meets by preference, or None}, parameters)."""
+    kind = device.device_class().name.lower()
+    value = device.parameter
+    counted = device.device_class().has_parameter("m") and abs(value("m") - 1) > 1e-9
+    multiplier = {"m": number(value("m"))} if counted else {}
+    if kind in NPN_CLASSES:
+        parameters = {"Nx": number(value("Nx"))}
+        if kind != "npn13g2":
+            parameters.update(we=f"{number(value('we'))}u", le=f"{number(value('le'))}u")
+        terminals = {"C": ("metal1",), "B": ("metal1",), "E": ("metal1",), "S": None}
+        return NPN_CLASSES[kind], terminals, {**parameters, **multiplier}
+    if kind in MOS_CLASSES:
+        fingers = 1 + len(list(device.each_combined_abstract()))
+        parameters = {"w": f"{number(value('W'))}u", "l": f"{number(value('L'))}u", "ng": str(fingers)}
+        terminals = {"D": ("metal1",), "G": ("gatpoly", "metal1"), "S": ("metal1",), "B": None}
+        return MOS_CLASSES[kind], terminals, parameters
+    if kind in CAPACITOR_CLASSES:
+        parameters = {"w": f"{number(value('w'))}u", "l": f"{number(value('l'))}u"}
+        terminals = {"mim_top": ("topmetal1",), "mim_btm": ("metal5",)}
+        return CAPACITOR_CLASSES[kind], terminals, {**parameters, **multiplier}
+    if kind in RESISTOR_CLASSES:
+        parameters = {"w": f"{number(value('w'))}u", "l": f"{number(value('l'))}u"}
+        if value("b") > 0:
+            parameters.update(b=number(value("b")), ps=f"{number(value('ps'))}u")
+        terminals = {f"{kind}_1": ("gatpoly", "metal1"), f"{kind}_2": ("gatpoly", "metal1"), f"{kind}_sub": None}
+        return RESISTOR_CLASSES[kind], terminals, {**parameters, **multiplier}
+    if kind in INDUCTOR_CLASSES:
+        parameters = {"w": f"{number(value('w'))}u", "s": f"{number(value('s'))}u", "d": f"{number(value('d'))}u",
+                      "nr_r": number(value("nr_r")), "shunts": "0"}
+        definitions = device.device_class().terminal_definitions()
+        terminals = {definition.name: "coil" if n < 2 else None for n, definition in enumerate(definitions)}
+        return INDUCTOR_CLASSES[kind], terminals, parameters
+    raise ExtractionError(f"device class {device.device_class().name} is not extracted yet")
+
+
+def oriented(order, connected, partner, names, kind):
+    """The terminal order turned, for the ends that a device can swap (MOS source and drain, resistor ends),
+    where the schematic's device has them the other way round."""
+    pairs = {**{name: ("D", "S") for name in MOS_CLASSES}, **{name: (f"{name}_1", f"{name}_2") for name in RESISTOR_CLASSES},
+             **{name: (f"{name}_1", f"{name}_2") for name in INDUCTOR_CLASSES}}
+    if kind not in pairs:
+        return order
+    first, second = pairs[kind]
+    definitions = {definition.name.lower(): definition for definition in partner.device_class().terminal_definitions()}
+    if first.lower() not in definitions:
+        return order
+    net = partner.net_for_terminal(definitions[first.lower()].id())
+    if net is None or net.expanded_name().lower() != names[connected[second].cluster_id].lower():
+        return order
+    swapped = {first: second, second: first}
+    return [swapped.get(terminal, terminal) for terminal in order]
+
+
+def prefix(kind):
+    for letter, classes in (("L", INDUCTOR_CLASSES), ("Q", NPN_CLASSES), ("M", MOS_CLASSES), ("R", RESISTOR_CLASSES),
+                            ("C", CAPACITOR_CLASSES)):
+        if kind in classes:
+            return letter
+    return "D"
+
+
+def coil_lead(feeds, width, sharing, dbu):
+    """Length in um of a coil's TopMetal2 feed lines outside its IND marker.
+
+    feeds holds the TopMetal2 Region of each feed net outside the markers, sharing the number of coils on that net.
+    Each net's area over the coil width is divided among the coils that it feeds.
+    """
+    if width <= 0:
+        raise ExtractionError(f"coil width must be positive, not {width}")
+    return sum(region.area() * dbu ** 2 / width / count for region, count in zip(feeds, sharing))
 
 
 # EXTRACTION
@@ -119,15 +477,26 @@ class Extraction:
     capacitors: list = dataclasses.field(default_factory=list)   # (a, b, farads)
     summary: dict = dataclasses.field(default_factory=dict)
 
+    def nodes(self):
+        found = set(self.ports)
+        found.update(node for _, nodes, _, _ in self.devices for node in nodes)
+        found.update(node for a, b, _ in [*self.resistors, *self.capacitors] for node in (a, b))
+        return found
+
     def text(self, title):
         lines = [f"* {title}", f".subckt {self.name} {' '.join(self.ports)}"]
         for name, nodes, model, parameters in self.devices:
             words = " ".join(f"{key}={value}" for key, value in parameters.items())
-            lines.append(f"X{name} {' '.join(nodes)} {model} {words}")
+            instance = name if name[:1].lower() == "x" else f"X{name}"
+            lines.append(f"{instance} {' '.join(nodes)} {model} {words}".rstrip())
         lines += [f"Rw{n} {a} {b} {ohms:.6g}" for n, (a, b, ohms) in enumerate(self.resistors)]
         lines += [f"Cw{n} {a} {b} {farads:.6g}" for n, (a, b, farads) in enumerate(self.capacitors)]
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
+
+
+def plain(text):
+    return re.sub(r"\W+", "_", text).strip("_").lower()
 
 
 def net_name(net, ports):
@@ -137,157 +506,260 @@ def net_name(net, ports):
         for port in ports:
             if word.lower() == port.lower():
                 return port
-    plain = re.sub(r"\W+", "_", words[0] if words else f"n{net.cluster_id}").strip("_").lower()
-    return plain or f"n{net.cluster_id}"
+    return plain(words[0] if words else "") or f"n{net.cluster_id}"
 
 
-def extract(database_path, gds, top, ports, stack=None):
-    """Our extraction: the kit's devices and nets, with wire resistance and area and fringe capacitance from the ITF stack."""
+def extract(database_path, gds, top, ports, stack=None, schematic=None):
+    """Our extraction: the kit's devices and nets, with wire resistance, and area, fringe and coupling capacitance
+    from the ITF stack. With the schematic, names that the kit's reader put in upper case get their own case back."""
     stack = stack or itf.kit_stack()
-    database = db.LayoutVsSchematic()
-    try:
-        database.read(str(database_path))
-    except RuntimeError as error:
-        raise ExtractionError(f"cannot read {database_path}: {error}") from None
+    database = read_database(database_path)
     dbu = database.internal_layout().dbu
     circuit = database.netlist().circuit_by_name(top)
     if circuit is None:
         raise ExtractionError(f"the kit's LVS database has no circuit {top}")
+    spelt = spellings(schematic)
     regions, labels = gds_regions(gds, top, dbu)
-    layers = matched_layers(database, regions)
-    names = {net.cluster_id: net_name(net, ports) for net in circuit.each_net()}
+    layers = matched_layers(database, regions, circuit)
+    paired_nets, paired_devices = cross_reference(database, circuit)
+    nets = {net.cluster_id: net for net in circuit.each_net()}
+
+    # NAMES
+    names, taken = {}, set()
+    lowered = {port.lower(): port for port in ports}
+    for cluster, net in nets.items():
+        if cluster in paired_nets:
+            name = paired_nets[cluster].expanded_name().lower()
+            name = lowered.get(name, spelt.get(name, name))
+        else:
+            name = net_name(net, ports)
+        if name in taken:
+            name = f"{name}_{cluster}"
+        names[cluster] = name
+        taken.add(name)
+
+    # SUBSTRATE AND TAPS
+    chip = database.layer_by_name(max(database.layer_names(), key=lambda layer: database.layer_by_name(layer).area()))
+    bulk = substrate_net({cluster: database.shapes_of_net(net, chip, True).area() for cluster, net in nets.items()})
+    substrate_ids = [] if bulk is None else [bulk]
+    for device in circuit.each_device():
+        if device.device_class().name.lower() in TAP_CLASSES:
+            tie, well = (device.net_for_terminal(definition.id()) for definition in device.device_class().terminal_definitions())
+            if tie is None or well is None:
+                raise ExtractionError(f"tap {device.expanded_name()} has an open terminal")
+            # A tap is a wire: both its nets take one name, a port's if either has one.
+            joined = [names[net.cluster_id] for net in (tie, well)]
+            joined = next((name for name in joined if name in ports), joined[0])
+            names[tie.cluster_id] = names[well.cluster_id] = joined
     missing = [port for port in ports if port not in names.values()]
     if missing:
         raise ExtractionError(f"no net carries the port {', '.join(missing)}")
+    substrate = names[substrate_ids[0]] if substrate_ids else "0"
 
-    # SUBSTRATE
-    chip = max(database.layer_names(), key=lambda layer: database.layer_by_name(layer).area())
-    substrate = "0"
-    for net in circuit.each_net():
-        if not database.shapes_of_net(net, database.layer_by_name(chip), True).is_empty():
-            substrate = names[net.cluster_id]
+    def shapes(net, layer):
+        return database.shapes_of_net(net, database.layer_by_name(layers[layer]), True).merged() \
+            if layer in layers else db.Region()
 
     result = Extraction(top, list(ports))
-    terminals = defaultdict(list)  # net: [(node, layer, polygon)]
+    terminals = defaultdict(list)  # net: [(node, layer, Region)]
+    floating = defaultdict(list)   # net: [node], terminals that no modelled metal reaches
     shunts = defaultdict(float)    # node: farads to the substrate
-
-    # DEVICES
     markers = regions.get("ind", db.Region())
     pins = regions.get("ind_pin", db.Region())
+    halo = round(TOUCH / dbu)
+
+    # DEVICES
+    coils = []
     for device in circuit.each_device():
-        model = INDUCTOR_CLASSES.get(device.device_class().name.lower())
-        if model is None:
-            raise ExtractionError(f"device class {device.device_class().name} is not extracted yet")
-        label = f"L{device.id()}"
-        parameters = {"w": f"{device.parameter('w'):g}u", "s": f"{device.parameter('s'):g}u",
-                      "d": f"{device.parameter('d'):g}u", "nr_r": f"{device.parameter('nr_r'):g}", "shunts": "0"}
-        definitions = device.device_class().terminal_definitions()
-        if len(definitions) != 3:
-            raise ExtractionError(f"{label} has {len(definitions)} terminals, not 3")
-        nets = [device.net_for_terminal(definition.id()) for definition in definitions]
-        if any(net is None for net in nets):
+        kind = device.device_class().name.lower()
+        if kind in TAP_CLASSES:
+            continue
+        model, wanted, parameters = written(device)
+        partner = paired_devices.get(device.id())
+        if partner is not None:
+            label = spelt.get(partner.expanded_name().lower(), partner.expanded_name().lower())
+        else:
+            label = f"{prefix(kind)}{device.id()}"
+        definitions = {definition.name: definition for definition in device.device_class().terminal_definitions()}
+        if set(wanted) != set(definitions):
+            raise ExtractionError(f"{label} has terminals {', '.join(definitions)}, not {', '.join(wanted)}")
+        order = list(wanted)
+        connected = {terminal: device.net_for_terminal(definitions[terminal].id()) for terminal in order}
+        if any(net is None for net in connected.values()):
             raise ExtractionError(f"{label} has an open terminal")
-        nodes = [f"{names[net.cluster_id]}__{label}" for net in nets[:2]] + [names[nets[2].cluster_id]]
+        if partner is not None:
+            order = oriented(order, connected, partner, names, kind)
+
+        nodes = []
+        area = footprint(database, device, halo) if kind not in INDUCTOR_CLASSES else None
+        for terminal in order:
+            net = connected[terminal]
+            if net.cluster_id in substrate_ids:
+                nodes.append(names[net.cluster_id])
+                continue
+            node = f"{names[net.cluster_id]}__{label}"
+            if wanted[terminal] is None:
+                floating[net.cluster_id].append(node)
+            elif wanted[terminal] != "coil":
+                choices = [*wanted[terminal], *(layer for layer in CONDUCTORS if layer not in wanted[terminal])]
+                for layer in choices:
+                    contact = shapes(net, layer) & area
+                    if not contact.is_empty():
+                        terminals[net.cluster_id].append((node, layer, contact))
+                        break
+                else:
+                    floating[net.cluster_id].append(node)
+            nodes.append(node)
+        if kind in INDUCTOR_CLASSES:
+            coils.append((label, device, [connected[terminal] for terminal in order], nodes, parameters))
         result.devices.append((label, nodes, model, parameters))
+        result.summary.setdefault("devices", {})[label] = model
+
+    # COILS
+    for label, device, coil_nets, nodes, parameters in coils:
         coil = None
         for marker in markers.each():
             touching = db.Region(marker)
             metal = regions.get("topmetal2", db.Region()) & touching
-            feeds = [database.shapes_of_net(net, database.layer_by_name(layers["topmetal2"]), True) for net in nets[:2]] \
-                if "topmetal2" in layers else []
-            if all(not (feed & touching.sized(1)).is_empty() for feed in feeds) and feeds:
+            feeds = [shapes(net, "topmetal2") for net in coil_nets[:2]] if "topmetal2" in layers else []
+            if feeds and all(not (feed & touching.sized(1)).is_empty() for feed in feeds):
                 coil = (touching, metal)
         if coil is None:
             raise ExtractionError(f"{label} has no IND marker with its feeds on TopMetal2")
         marker, ring = coil
         farads = ring.area() * dbu ** 2 * stack.area_cap_per_um2("TopMetal2")
         farads += perimeter(ring) * dbu * stack.fringe_cap_per_um("TopMetal2")
-        for net, node in zip(nets[:2], nodes[:2]):
-            feed = database.shapes_of_net(net, database.layer_by_name(layers["topmetal2"]), True)
-            contact = (pins & marker).sized(1) & feed
+        for net, node in zip(coil_nets[:2], nodes[:2]):
+            feed = shapes(net, "topmetal2")
+            contact = (pins & marker).sized(halo) & feed
             if contact.is_empty():
                 raise ExtractionError(f"{label}: the IND pin of {names[net.cluster_id]} does not meet its feed")
             terminals[net.cluster_id].append((node, "topmetal2", contact))
             shunts[node] += farads / 2
-        result.summary.setdefault("coils", {})[label] = {"ring_um2": ring.area() * dbu ** 2, "ring_fF": farads * 1e15}
+        sharing = [sum(net.cluster_id in (other.cluster_id for other in others[:2]) for _, _, others, _, _ in coils)
+                   for net in coil_nets[:2]]
+        lead = coil_lead([shapes(net, "topmetal2") for net in coil_nets[:2]], device.parameter("w"), sharing, dbu)
+        parameters["lead"] = f"{number(lead)}u"
+        result.summary.setdefault("coils", {})[label] = {"ring_um2": ring.area() * dbu ** 2, "ring_fF": farads * 1e15,
+                                                          "lead_um": lead}
 
     # NETS
-    conductor_tech = pex.RExtractorTech()
-    ids = {name: n for n, name in enumerate([*CONDUCTORS, *VIAS])}
-    for name, itf_name in CONDUCTORS.items():
-        conductor = pex.RExtractorTechConductor()
-        conductor.layer, conductor.resistance = ids[name], stack.sheet_resistance(itf_name)
-        # Square counting gives 0 ohm for a piece that is no longer than it is wide, such as a short wide feed.
-        conductor.algorithm = pex.RExtractorTechConductor.Tesselation
-        conductor_tech.add_conductor(conductor)
-    for name, (lower, upper, itf_name) in VIAS.items():
-        via = stack.via(itf_name)
-        cut = pex.RExtractorTechVia()
-        cut.cut_layer, cut.bottom_conductor, cut.top_conductor = ids[name], ids[lower], ids[upper]
-        cut.resistance = via.rpv * via.area  # ohm um2
-        conductor_tech.add_via(cut)
-
-    for net in circuit.each_net():
-        name = names[net.cluster_id]
-        if name == substrate:
+    tech, ids = resistor_tech(stack)
+    rename, labelled = {}, set()
+    places = {}  # net: [(node, [(x, y)])]
+    for cluster, net in nets.items():
+        name = names[cluster]
+        if cluster in substrate_ids:
             continue
         geometry, farads = {}, 0.0
-        for layer, lvs_layer in layers.items():
-            shapes = database.shapes_of_net(net, database.layer_by_name(lvs_layer), True).merged()
-            if shapes.is_empty():
+        for layer in CONDUCTORS:
+            metal = shapes(net, layer)
+            if metal.is_empty():
                 continue
-            geometry[ids[layer]] = shapes
-            if layer in CONDUCTORS:
-                edge = perimeter(shapes)
-                for marker in markers.each():
-                    shared = (perimeter(shapes) + perimeter(db.Region(marker) & regions.get(layer, db.Region()))
-                              - perimeter(shapes + (db.Region(marker) & regions.get(layer, db.Region()))))
-                    edge -= shared / 2
-                farads += shapes.area() * dbu ** 2 * stack.area_cap_per_um2(CONDUCTORS[layer])
-                farads += edge * dbu * stack.fringe_cap_per_um(CONDUCTORS[layer])
-        result.summary.setdefault("nets_fF", {})[name] = farads * 1e15
+            geometry[ids[layer]] = metal
+            edge = perimeter(metal)
+            for marker in markers.each():
+                inside = db.Region(marker) & regions.get(layer, db.Region())
+                edge -= (perimeter(metal) + perimeter(inside) - perimeter(metal + inside)) / 2
+            farads += metal.area() * dbu ** 2 * stack.area_cap_per_um2(CONDUCTORS[layer])
+            farads += edge * dbu * stack.fringe_cap_per_um(CONDUCTORS[layer])
+        for via, (lower, upper, _) in VIAS.items():
+            cuts = shapes(net, via) & shapes(net, lower) & shapes(net, upper)
+            if not cuts.is_empty():
+                geometry[ids[via]] = cuts
+        grounded = result.summary.setdefault("nets_fF", {})
+        grounded[name] = grounded.get(name, 0.0) + farads * 1e15
 
-        vertex_ports, polygon_ports, port_nodes = defaultdict(list), defaultdict(list), []
+        words = {word.lower() for word in re.split(r"[,|]", net.expanded_name()) if word} | {name.lower()}
+        contacts = list(terminals[cluster])
         for layer_name, text, x, y in labels:
             conductor = next((layer for layer, text_layer in LABELS.items() if text_layer == layer_name), None)
-            if conductor in layers and text.lower() == name.lower():
-                point = db.Point(x, y)
-                if any(polygon.inside(point) for polygon in geometry.get(ids[conductor], db.Region()).each()):
-                    vertex_ports[ids[conductor]].append(point)
-                    port_nodes.append(("vertex", ids[conductor], len(vertex_ports[ids[conductor]]) - 1, name))
-        for node, layer, contact in terminals[net.cluster_id]:
+            if conductor in layers and text.lower() in words:
+                metal = geometry.get(ids[conductor], db.Region())
+                if not any(polygon.inside(db.Point(x, y)) for polygon in metal.each()):
+                    continue
+                contacts.append((name, conductor, label_port(regions, conductor, x, y, metal, stack, dbu)))
+        polygon_ports, port_nodes = defaultdict(list), []
+        for node, layer, contact in contacts:
             for polygon in contact.each():
                 polygon_ports[ids[layer]].append(polygon)
-                port_nodes.append(("polygon", ids[layer], len(polygon_ports[ids[layer]]) - 1, node))
-        nodes = list(dict.fromkeys(node for *_, node in port_nodes)) or [name]
-        if name in ports and name not in nodes:
-            raise ExtractionError(f"the port {name} has no label on its metal")
-        if len(nodes) > 1:
-            network = pex.RNetExtractor(dbu).extract(conductor_tech, geometry, dict(vertex_ports), dict(polygon_ports))
-            internal = {}
+                port_nodes.append(("polygon", ids[layer], len(polygon_ports[ids[layer]]) - 1, node,
+                                   centre(polygon.bbox())))
+        named = list(dict.fromkeys(node for *_, node, _ in port_nodes))
+        if name in named:
+            labelled.add(name)
 
-            def node_of(rnode):
-                kind = {pex.RNode.VertexPort: "vertex", pex.RNode.PolygonPort: "polygon"}.get(rnode.type())
-                if kind is None:
-                    return internal.setdefault(rnode.object_id(), f"{name}__{len(internal) + 1}")
-                for port_kind, layer, index, node in port_nodes:
-                    if (port_kind, layer, index) == (kind, rnode.layer(), rnode.port_index()):
+        if len(named) > 1:
+            network = pex.RNetExtractor(dbu).extract(tech, geometry, {}, dict(polygon_ports))
+
+            def key_of(rnode):
+                if rnode.type() != pex.RNode.PolygonPort:
+                    return ("inner", rnode.object_id())
+                for _, layer, index, node, _ in port_nodes:
+                    if (layer, index) == (rnode.layer(), rnode.port_index()):
                         return node
                 raise ExtractionError(f"the R extraction of {name} gave a node with no port")
 
-            for element in network.each_element():
-                a, b = node_of(element.a()), node_of(element.b())
-                if a != b:
-                    result.resistors.append((a, b, element.resistance()))
-            joined = {node for a, b, _ in result.resistors for node in (a, b)}
-            if not set(nodes) <= joined:
-                raise ExtractionError(f"the R extraction left {name} in pieces")
-        for node in nodes:
-            shunts[node] += farads / len(nodes)
+            edges = [(key_of(element.a()), key_of(element.b()), element.resistance()) for element in network.each_element()]
+            groups, resistors = reduce_network(edges, named, name)
+        else:
+            groups, resistors = [named or [name]], []
 
-    result.capacitors = [(node, substrate, farads) for node, farads in sorted(shunts.items()) if farads > 0 and node != substrate]
+        titles = group_names(groups, name)
+        for group, title in zip(groups, titles):
+            for node in group:
+                rename[node] = title
+        for node in floating[cluster]:
+            rename[node] = name
+        result.resistors += [(titles[i], titles[j], ohms) for i, j, ohms in resistors]
+        for title in titles:
+            shunts[title] += farads / len(titles)
+        where = defaultdict(list)
+        for *_, node, point in port_nodes:
+            where[rename[node]].append(point)
+        places[cluster] = [(title, where.get(title, [])) for title in dict.fromkeys(titles)]
+
+    unlabelled = [port for port in ports if port != substrate and port not in labelled]
+    if unlabelled:
+        raise ExtractionError(f"the port {', '.join(unlabelled)} has no label on its metal")
+    for cluster in substrate_ids:
+        places[cluster] = [(names[cluster], [])]
+    result.devices = [(label, [rename.get(node, node) for node in nodes], model, parameters)
+                      for label, nodes, model, parameters in result.devices]
+    merged = defaultdict(float)
+    for node, farads in shunts.items():
+        merged[rename.get(node, node)] += farads
+    shunts = merged
+
+    # COUPLING
+    couplings = defaultdict(float)
+    coupled = defaultdict(float)
+    for layer, itf_name in CONDUCTORS.items():
+        if layer not in layers:
+            continue
+        reach = round(coupling_reach(stack, itf_name) / dbu)
+        wires = [(cluster, shapes(net, layer)) for cluster, net in nets.items()]
+        wires = [(cluster, metal) for cluster, metal in wires if not metal.is_empty()]
+        for n, (first, first_metal) in enumerate(wires):
+            for second, second_metal in wires[n + 1:]:
+                if names[first] == names[second]:
+                    continue
+                for distance, length, point in facing_edges(first_metal, second_metal, reach):
+                    farads = coupling_cap_per_um(stack, itf_name, distance * dbu) * length * dbu
+                    a, b = sorted((nearest(places[first], point), nearest(places[second], point)))
+                    couplings[(a, b)] += farads
+                    coupled["|".join(sorted((names[first], names[second])))] += farads * 1e15
+
+    for (a, b), farads in couplings.items():
+        if substrate in (a, b):
+            shunts[b if a == substrate else a] = shunts.get(b if a == substrate else a, 0.0) + farads
+    result.capacitors = [(node, substrate, farads) for node, farads in sorted(shunts.items())
+                         if farads > 0 and node != substrate]
+    result.capacitors += [(a, b, farads) for (a, b), farads in sorted(couplings.items()) if substrate not in (a, b)]
     result.summary["substrate"] = substrate
+    result.summary["coupling_fF"] = dict(sorted(coupled.items()))
     result.summary["wiring_fF"] = sum(farads for *_, farads in result.capacitors) * 1e15
+    result.summary["nodes"] = len(result.nodes())
     return result
 
 
@@ -296,15 +768,18 @@ def extract(database_path, gds, top, ports, stack=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ondloopsizer.extract", description="Extract a cell from the kit's LVS database")
     parser.add_argument("--gds", required=True)
-    parser.add_argument("--schematic", required=True)
+    parser.add_argument("--schematic", help="the schematic to compare with and to take names from")
     parser.add_argument("--top", required=True)
     parser.add_argument("--ports", required=True, help="the cell's ports in order, space-separated")
     parser.add_argument("--out", required=True, help="the extracted netlist to write")
-    parser.add_argument("--work", required=True, help="folder for the kit's LVS run")
+    parser.add_argument("--work", help="folder for the kit's LVS run")
+    parser.add_argument("--database", help="an LVS database of the kit's deck to read instead of running it")
     arguments = parser.parse_args(argv)
+    if arguments.database is None and (arguments.schematic is None or arguments.work is None):
+        parser.error("--schematic and --work are needed unless --database is given")
     try:
-        database = run_kit_lvs(arguments.gds, arguments.schematic, arguments.top, arguments.work)
-        result = extract(database, arguments.gds, arguments.top, arguments.ports.split())
+        database = arguments.database or run_kit_lvs(arguments.gds, arguments.schematic, arguments.top, arguments.work)
+        result = extract(database, arguments.gds, arguments.top, arguments.ports.split(), schematic=arguments.schematic)
     except (ExtractionError, itf.ItfError, kit.KitError) as error:
         print(f"extraction failed: {error}", file=sys.stderr)
         return 2
@@ -313,7 +788,7 @@ def main(argv=None):
     out.write_text(result.text(f"{arguments.top}, extracted by ondloopsizer.extract from the kit's LVS database"))
     out.with_suffix(".json").write_text(json.dumps(result.summary, indent=1, sort_keys=True) + "\n")
     print(f"{arguments.top}: {len(result.devices)} devices, {len(result.resistors)} resistors, "
-          f"{result.summary['wiring_fF']:.3f} fF of wiring")
+          f"{result.summary['nodes']} nodes, {result.summary['wiring_fF']:.3f} fF of wiring")
     return 0
 
 

@@ -239,7 +239,9 @@ def open_coils(text):
     """The cell with the coils of quarters 0 and 2 replaced by a DC feed, for one-port runs into their bases."""
     quarter = re.search(rf"^\.subckt {schematic.QUARTER} .*?^\.ends {schematic.QUARTER}$", text, re.S | re.M).group(0)
     opened = quarter.replace(schematic.QUARTER, "vco_quarter_open")
-    opened = re.sub(r"^xcoil base s gnd inductor2 .*$", "lfeed base s 1u", opened, flags=re.M)
+    opened, count = re.subn(r"^xcoil (\S+) (\S+) gnd inductor2 .*$", r"lfeed \1 \2 1u", opened, flags=re.M)
+    if count != 1:
+        raise SizingError(f"{schematic.QUARTER} holds {count} xcoil inductor2 lines, one is needed")
     text = text.replace(quarter, quarter + "\n\n" + opened)
     for k in (0, 2):
         text = re.sub(rf"^(xq{k} .*) {schematic.QUARTER}$", rf"\1 vco_quarter_open", text, flags=re.M)

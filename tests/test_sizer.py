@@ -262,3 +262,10 @@ def test_committed_schematic_has_the_plan_ports():
     text = (ROOT / "cells" / "vco.spice").read_text()
     assert re.search(r"(?m)^\.subckt vco out0 out90 out180 out270 out160p out160n vtune vcc gnd$", text)
     assert len(re.findall(r"(?m)^xq[0-3] .* vco_quarter$", text)) == 4
+
+
+def test_opening_a_quarter_without_its_tank_coil_fails():
+    text = (f".subckt {schematic.QUARTER} base s x vcb tb gate_bias well p160 out gnd\n"
+            f"lcoil base s 60p\n.ends {schematic.QUARTER}\n")
+    with pytest.raises(sizer.SizingError, match="0 xcoil"):
+        sizer.open_coils(text)

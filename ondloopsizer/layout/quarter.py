@@ -139,7 +139,7 @@ class Quarter:
         c.box("metal1", pad_right - 0.5, by0 - 1.2, bx1, by1)  # base pad to the base rail, widened below it
         (ex0, ey0, ex1, ey1), = core["e"]
         (cx0, cy0, cx1, cy1), = core["c"]
-        emit_stack = (ex1 + 0.7, ey0 - 0.4, ex1 + 2.9, ey1 + 0.1)
+        emit_stack = (ex1 + 0.7, ey0 - 0.55, ex1 + 3.7, ey1 + 0.55)
         c.box("metal2", ex1 - 0.5, ey0, emit_stack[0] + 0.5, ey1)
         c.stack("metal2", "topmetal1", *emit_stack)
         coll_stack = (cx1 - 1.2, cy1 + 0.5, cx1 + 0.2, cy1 + 1.9)
@@ -147,7 +147,7 @@ class Quarter:
         c.stack("metal1", "metal3", *coll_stack)
 
         # C2
-        riser = (emit_stack[2] + 0.6, emit_stack[2] + 1.8)  # base to the coupling capacitor
+        riser = (emit_stack[2] + 0.6, emit_stack[2] + 3.0)  # base to the coupling capacitor
         c2_x = riser[1] + 1.5
         c2 = self.put("xc2", c2_x, 7.6)
         (tx0, ty0, tx1, ty1), = c2["top"]
@@ -197,12 +197,13 @@ class Quarter:
         cc = self.put("xcc", cc_x, 16.6)
         (gx0, gy0, gx1, gy1), = cc["bottom"]
         (hx0, hy0, hx1, hy1), = cc["top"]
-        c.box("metal4", pad_right - 1.0, PAD[0], riser[1], PAD[0] + 1.2)
-        c.stack("metal2", "metal4", riser[0], PAD[0], riser[1], PAD[0] + 1.2)
-        c.box("metal2", riser[0], PAD[0], riser[1], 19.0)
-        top_stack = (riser[0], 17.0, riser[0] + 1.7, 19.0)
+        track = (PAD[0] - 0.5, PAD[0] + 1.5)
+        c.box("metal4", pad_right - 1.0, track[0], riser[1], track[1])
+        c.stack("metal2", "metal4", riser[0], track[0], riser[1], track[1])
+        c.box("metal2", riser[0], track[0], riser[1], 20.0)
+        top_stack = (riser[0], 16.6, riser[1], 20.0)
         c.stack("metal2", "topmetal1", *top_stack)
-        c.box("topmetal1", top_stack[0], top_stack[1], hx0 + 1.0, top_stack[3])
+        c.box("topmetal1", top_stack[0], top_stack[1], hx0 + 2.0, top_stack[3])
 
         # TAIL
         tail_x = gx1 + 0.8 + 3.35
@@ -242,7 +243,7 @@ class Quarter:
         # VARACTOR
         block_x, block_y = gx0 + 1.1, 31.5
         strap = self.draw_varactor(block_x, block_y)
-        gate_stack = (gx0 + 0.5, 27.8, gx0 + 2.5, 29.8)
+        gate_stack = (gx0 + 0.5, 27.8, gx0 + 4.5, 29.8)
         c.box("metal5", gate_stack[0], gy1 - 0.5, gate_stack[2], gate_stack[3])
         c.stack("metal2", "metal5", *gate_stack)
         c.box("metal2", gate_stack[0], gate_stack[1], gate_stack[2], strap[3])
@@ -267,7 +268,7 @@ class Quarter:
         c.box("metal1_pin", wb0, wb1, wb2, wb3)
         c.label("metal1_text", "well", (wb0 + wb2) / 2, (wb1 + wb3) / 2)
         cap_y = block_y + height + 10.0
-        well_stack = (block_x + 2.0, block_y + height + 0.4, block_x + 4.4, cap_y - 0.9)
+        well_stack = (block_x + 1.0, block_y + height + 0.4, block_x + width - 1.0, cap_y - 1.4)
         c.stack("metal1", "topmetal1", *well_stack)
         cwell = self.put("xcwell", block_x - 1.0, cap_y)
         (kx0, ky0, kx1, ky1), = cwell["top"]
@@ -277,6 +278,11 @@ class Quarter:
         c.box("metal5", ground[0], ground[1], mx0 + 0.5, ground[3])
         c.stack("metal1", "metal5", *ground)
         c.tap(*ground)
+
+        # The decoupling capacitor's return reaches the degeneration's ground tie in metal, not through the substrate.
+        strap = (wb2 + 1.5, wb2 + 5.5)
+        c.stack("metal1", "metal5", strap[0], db1, strap[1], 28.6)
+        c.box("metal5", strap[0], db1, strap[1], my0 + 1.0)
         self.right = right
         return c.cell
 
@@ -320,6 +326,7 @@ class Quarter:
             c.box("metal1", a, b, cc, y + 3.4)
         c.box("metal1", strips[0][0], y + 3.0, strips[-1][2], y + 3.4)
         c.tap(x + 0.7, y + 3.4, x + width - 0.7, y + 4.2)
+        c.box("metal1", x + 0.7, y + 4.2, x + width - 0.7, y + height + 0.4)
         c.box("metal1", x + width - 0.7, y + 3.4, x + width + 0.4, y + 4.2)
         return strap
 

@@ -1,0 +1,2 @@
+cwire0 base gnd 2f
+cwire1 emit gnd 2f
