@@ -3,7 +3,7 @@ TOOL := .venv/bin/ondloopsizer
 CELL_PORTS := la lb sub
 QUARTER_PORTS := base s x vcb tb gate_bias well p160 out gnd
 
-.PHONY: all vco hbt coil rules extract size devices quarter quarter-rules quarter-extract backannotate characterise test signoff clean
+.PHONY: all vco hbt coil rules extract size devices quarter quarter-rules quarter-extract quarter-wiring backannotate characterise test signoff clean
 
 all: vco
 
@@ -15,7 +15,7 @@ $(VENV): pyproject.toml
 	.venv/bin/pip install --quiet -e ".[test]"
 	touch $@
 
-vco: hbt coil rules extract size devices quarter quarter-rules quarter-extract
+vco: hbt coil rules extract size devices quarter quarter-rules quarter-extract quarter-wiring
 
 hbt: $(VENV)
 	$(TOOL) sweep --out build/hbt
@@ -50,6 +50,9 @@ quarter-rules: quarter
 quarter-extract: quarter
 	$(TOOL) extract --gds build/gds/vco_quarter.gds --schematic cells/vco.spice --top vco_quarter \
 		--ports "$(QUARTER_PORTS)" --out build/extract/vco_quarter.spice --work build/extract/vco_quarter
+
+quarter-wiring: quarter-extract
+	$(PYTHON) -m ondloopsizer.wiring --extracted build/extract/vco_quarter.spice --out build/vco/quarter_wiring.toml
 
 backannotate: quarter-extract
 	$(PYTHON) -m ondloopsizer.backannotate --schematic cells/vco.spice --quarter build/extract/vco_quarter.spice \

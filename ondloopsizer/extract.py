@@ -43,6 +43,7 @@ COUPLING_REACH = 4       # times the layer's minimum spacing
 TOUCH = 0.01             # um, reach of a contact to shapes that only touch it
 OPEN_SIEMENS = 1e-12
 MESH_MIN_B = 1.0         # shortest edge over circumradius of each triangle, 30 degrees at least
+MESH_RETRY_MIN_B = 0.5   # taken when KLayout's refinement fails at MESH_MIN_B
 
 
 class ExtractionError(RuntimeError):
@@ -288,7 +289,7 @@ def facing_edges(first, second, reach):
 
 # RESISTANCE
 
-def resistor_tech(stack):
+def resistor_tech(stack, min_b=MESH_MIN_B):
     ids = {name: n for n, name in enumerate([*CONDUCTORS, *VIAS])}
     tech = pex.RExtractorTech()
     for name, itf_name in CONDUCTORS.items():
@@ -297,7 +298,7 @@ def resistor_tech(stack):
         # Square counting gives 0 ohm for a piece that is no longer than it is wide, such as a short wide feed.
         # The plain mesh of a wide plate gave a 3 um feed a tenth of its resistance, so its angles are bounded.
         conductor.algorithm = pex.RExtractorTechConductor.Tesselation
-        conductor.triangulation_min_b = MESH_MIN_B
+        conductor.triangulation_min_b = min_b
         tech.add_conductor(conductor)
     for name, (lower, upper, itf_name) in VIAS.items():
         via = stack.via(itf_name)
@@ -645,6 +646,7 @@ def extract(database_path, gds, top, ports, stack=None, schematic=None):
 
     # NETS
     tech, ids = resistor_tech(stack)
+    coarse, _ = resistor_tech(stack, MESH_RETRY_MIN_B)
     rename, labelled = {}, set()
     places = {}  # net: [(node, [(x, y)])]
     for cluster, net in nets.items():
@@ -690,7 +692,16 @@ def extract(database_path, gds, top, ports, stack=None, schematic=None):
             labelled.add(name)
 
         if len(named) > 1:
-            network = pex.RNetExtractor(dbu).extract(tech, geometry, {}, dict(polygon_ports))
+            # KLayout's mesh refinement stops with an internal error on some shapes; a looser angle bound is tried
+            # once, and a second failure stops the extraction.
+            try:
+                network = pex.RNetExtractor(dbu).extract(tech, geometry, {}, dict(polygon_ports))
+            except RuntimeError:
+                try:
+                    network = pex.RNetExtractor(dbu).extract(coarse, geometry, {}, dict(polygon_ports))
+                except RuntimeError as error:
+                    raise ExtractionError(f"the R extraction of {name} failed: {error}") from None
+                result.summary.setdefault("coarse_mesh", []).append(name)
 
             def key_of(rnode):
                 if rnode.type() != pex.RNode.PolygonPort:

@@ -94,7 +94,7 @@ def quarter(sizing):
              npn("xcasc", "out", "vcb", "coll", core["cascode_nx"]),
              npn("xtail", "emit", "tb", "tail_e", core["tail_nx"]),
              resistor("xrdeg", "tail_e", "gnd", parts["degeneration"]),
-             capacitor("xc2", "emit", "x", parts["c2"])]
+             capacitor("xc2", "x", "emit", parts["c2"])]  # top plate first
     if "c1" in parts:
         lines.append(capacitor("xc1", "base", "emit", parts["c1"]))
     lines += [capacitor("xcc", "base", "gate", parts["coupling"]),

@@ -11,7 +11,7 @@ import numpy as np
 from scipy import optimize
 
 from . import corners as cornerlib
-from . import flow, hbt, kit, ngspice, schematic, spiral, studies, varactor, waveform
+from . import flow, hbt, kit, ngspice, schematic, spiral, studies, varactor, waveform, wiring
 
 GENERATOR = "python -m ondloopsizer.sizer"
 INDUCTOR_MODEL = Path("models/inductor2.spice")
@@ -167,9 +167,10 @@ def assemble(design, sizing):
 class Bench:
     """The sizer's own ngspice runs of the cell, each in a folder of its own."""
 
-    def __init__(self, work, corners):
+    def __init__(self, work, corners, wiring_budget=None):
         self.work = Path(work)
         self.corners = corners
+        self.wiring = wiring_budget or {}
         self.count = 0
         self.model = INDUCTOR_MODEL.resolve()
         if not self.model.is_file():
@@ -179,6 +180,9 @@ class Bench:
         self.count += 1
         folder = self.work / f"{self.count:03d}_{name}_{corner}"
         folder.mkdir(parents=True, exist_ok=True)
+        # The drawn quarter's wiring is added to every bench of the sizer, so that the band is the extracted one's.
+        if self.wiring:
+            cell_text = wiring.add(cell_text, self.wiring)
         (folder / "vco.spice").write_text(cell_text)
         deck = (f"* {name} at {corner}\n{self.corners[corner].header()}.include {self.model}\n.include vco.spice\n"
                 f"vvcc vcc 0 {{vdd}}\nvvt vtune 0 {vtune:g}\n"
@@ -525,7 +529,9 @@ def first_values(design, c1_ff):
 def size(design_path, sweep_folder, work):
     design = read_design(design_path)
     corners = cornerlib.read()
-    bench = Bench(work, corners)
+    budget_path = design.get("layout", {}).get("wiring")
+    budget = wiring.read(budget_path) if budget_path else {}
+    bench = Bench(work, corners, budget)
     vco = design["vco"]
 
     # Step 2: branch current and emitters
@@ -550,6 +556,8 @@ def size(design_path, sweep_folder, work):
               "feed_coil": {"shape": "square", "turns": 1, "w_um": design["feed_coil"]["width_um"],
                             "s_um": design["feed_coil"]["space_um"], "d_um": 14.0},
               "tuning_ends_v": [vco["vtune_min_v"], vco["vtune_max_v"]]}
+    if budget:
+        sizing["wiring"] = {"budget": str(budget_path), "quarter_ff": budget}
     gate_v, well_ratio = tuning_map(design)
     sizing["tuning"] = {"gate_bias_v": round(gate_v, 4), "well_ratio": round(well_ratio, 4),
                         "window_v": list(design["varactor"]["window_v"])}
@@ -648,7 +656,7 @@ def main(argv=None):
     try:
         sizing = size(arguments.design, arguments.sweep, arguments.work)
     except (flow.DesignError, SizingError, hbt.SweepError, ngspice.SimulationError, kit.KitError, cornerlib.CornerError,
-            schematic.SchematicError, spiral.CoilError, varactor.VaractorError) as error:
+            schematic.SchematicError, spiral.CoilError, varactor.VaractorError, wiring.WiringError) as error:
         print(f"sizer failed: {error}", file=sys.stderr)
         return 2
     out = Path(arguments.out)

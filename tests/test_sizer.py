@@ -224,6 +224,13 @@ def test_node_capacitance_matches_a_known_capacitor(tmp_path, monkeypatch):
     assert sizer.node_capacitance(bench, {}, "out160p", 160e9) == pytest.approx(20.0, rel=0.02)
 
 
+def test_wiring_budget_adds_to_every_quarter_in_the_sizer_benches(tmp_path, monkeypatch):
+    bench = known_bench(tmp_path, monkeypatch)
+    bench.wiring = {"p160": 5.0}
+    # out160p joins the p160 of quarters 0 and 2, so it gains twice the budget
+    assert sizer.node_capacitance(bench, {}, "out160p", 160e9) == pytest.approx(30.0, rel=0.02)
+
+
 def test_star_impedance_matches_a_hand_calculation(tmp_path, monkeypatch):
     bench = known_bench(tmp_path, monkeypatch)
     frequency = 160e9

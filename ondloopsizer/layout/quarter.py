@@ -8,7 +8,7 @@ from pathlib import Path
 import gdstk
 
 from . import coil, devices
-from .draw import Canvas, snap
+from .draw import STACK, VIAS, Canvas, snap
 
 NAME = "vco_quarter"
 PORTS = ("base", "s", "x", "vcb", "tb", "gate_bias", "well", "p160", "out", "gnd")
@@ -141,21 +141,20 @@ class Quarter:
         (cx0, cy0, cx1, cy1), = core["c"]
         emit_stack = (ex1 + 0.7, ey0 - 0.55, ex1 + 3.7, ey1 + 0.55)
         c.box("metal2", ex1 - 0.5, ey0, emit_stack[0] + 0.5, ey1)
-        c.stack("metal2", "topmetal1", *emit_stack)
+        c.stack("metal2", "metal5", *emit_stack)
         coll_stack = (cx1 - 1.2, cy1 + 0.5, cx1 + 0.2, cy1 + 1.9)
         c.box("metal1", cx1 - 1.2, cy0, cx1, coll_stack[3])
         c.stack("metal1", "metal3", *coll_stack)
 
-        # C2
-        riser = (emit_stack[2] + 0.6, emit_stack[2] + 3.0)  # base to the coupling capacitor
-        c2_x = riser[1] + 1.5
+        # C2, TOP PLATE ON THE PAIR NODE
+        c2_x = emit_stack[2] + 1.8
         c2 = self.put("xc2", c2_x, 7.6)
         (tx0, ty0, tx1, ty1), = c2["top"]
-        c.box("topmetal1", emit_stack[0], emit_stack[1], tx0 + 1.0, emit_stack[3])
         (px0, py0, px1, py1), = c2["bottom"]
-        c.box("metal5", (px0 + px1) / 2 - 1.0, 5.2, (px0 + px1) / 2 + 1.0, py0 + 0.5)
-        c.box("metal5_pin", (px0 + px1) / 2 - 1.0, 5.2, (px0 + px1) / 2 + 1.0, 6.2)
-        c.label("metal5_text", "x", (px0 + px1) / 2, 5.7)
+        c.box("metal5", emit_stack[0], emit_stack[1], px0 + 0.5, emit_stack[3])
+        c.box("topmetal1", tx0 + 1.0, 5.2, tx1 - 1.0, ty0 + 0.5)
+        c.box("topmetal1_pin", tx0 + 1.0, 5.2, tx1 - 1.0, 6.2)
+        c.label("topmetal1_text", "x", (tx0 + tx1) / 2, 5.7)
 
         # CASCODE
         casc_x = px1 + 3.0 + 3.35
@@ -174,8 +173,8 @@ class Quarter:
         (la0, la1, la2, la3), = load["a"]
         (lb0, lb1, lb2, lb3), = load["b"]
         c.box("metal1", ox1 - 0.5, oy0, lb0 + 1.0, oy1)
-        c.box("metal1", lb0, lb1, lb0 + 1.0, oy1)
-        c.box("metal1", (la0 + la2) / 2 - 1.0, 5.2, (la0 + la2) / 2 + 1.0, la3)
+        c.box("metal1", lb0, lb1, lb2, oy1)
+        c.box("metal1", la0, 5.2, la2, la3)
         c.box("metal1_pin", (la0 + la2) / 2 - 1.0, 5.2, (la0 + la2) / 2 + 1.0, 6.2)
         c.label("metal1_text", "p160", (la0 + la2) / 2, 5.7)
         c.box("metal1_pin", lb0, lb1, lb0 + 1.0, lb3)
@@ -189,24 +188,20 @@ class Quarter:
         c.label("metal2_text", "vcb", right - 0.5, (vcb_stack[1] + vcb_stack[3]) / 2)
 
         # SUBSTRATE TIES OF THE FIRST ROW
-        c.tap(pad_right + 1.0, 5.4, load_x - 2.0, 6.2)
+        c.tap(pad_right + 1.0, 5.4, la0 - 1.0, 6.2)
         c.box("metal1", pad_right + 1.0, 5.4, pad_right + 2.0, 6.2)
 
         # COUPLING CAPACITOR
-        cc_x = riser[1] + 2.4
+        # The base reaches its top plate on TopMetal1 from the base via stack, over the core and the emitter stack.
+        cc_x = emit_stack[0] + 0.6
         cc = self.put("xcc", cc_x, 16.6)
         (gx0, gy0, gx1, gy1), = cc["bottom"]
         (hx0, hy0, hx1, hy1), = cc["top"]
-        track = (PAD[0] - 0.5, PAD[0] + 1.5)
-        c.box("metal4", pad_right - 1.0, track[0], riser[1], track[1])
-        c.stack("metal2", "metal4", riser[0], track[0], riser[1], track[1])
-        c.box("metal2", riser[0], track[0], riser[1], 20.0)
-        top_stack = (riser[0], 16.6, riser[1], 20.0)
-        c.stack("metal2", "topmetal1", *top_stack)
-        c.box("topmetal1", top_stack[0], top_stack[1], hx0 + 2.0, top_stack[3])
+        c.box("topmetal1", pad_right - 1.0, PAD[0], emit_stack[2], PAD[1])
+        c.box("topmetal1", emit_stack[0], PAD[0], emit_stack[2], hy0 + 1.0)
 
         # TAIL
-        tail_x = gx1 + 0.8 + 3.35
+        tail_x = gx1 + 1.0 + 3.35
         tail = self.put("xtail", tail_x, 19.5)
         (ux0, uy0, ux1, uy1), = tail["c"]
         (wx0, wy0, wx1, wy1), = tail["e"]
@@ -219,48 +214,44 @@ class Quarter:
         c.stack("metal1", "metal4", *tail_stack)
         c.box("metal1", tail_stack[2] - 0.2, uy0, ux0 + 0.5, uy1)
 
-        # DEGENERATION
-        deg = self.put("xrdeg", tail_x - 1.0, 25.2)
+        # DEGENERATION, BESIDE THE TAIL
+        deg = self.put("xrdeg", tail_x + 8.9 + 1.4, 16.6)
         (da0, da1, da2, da3), = deg["a"]
         (db0, db1, db2, db3), = deg["b"]
-        lift = (wx1 - 2.5, wx1 - 0.5)
-        c.stack("metal2", "metal3", lift[0], wy0, lift[1], wy1)
-        c.box("metal3", lift[0], wy0, lift[1], da3)
-        c.box("metal2", lift[0], da1, lift[1], da3)
-        c.cuts("via2", 0.19, 0.29, lift[0] + 0.06, da1 + 0.05, lift[1] - 0.06, da3 - 0.05)
-        c.cuts("via1", 0.19, 0.29, lift[0] + 0.06, da1 + 0.05, lift[1] - 0.06, da3 - 0.05)
-        c.tap(db0, 27.8, db2, 28.6)
-        c.box("metal1", db0, db1, db2, 28.6)
-        c.box("metal1_pin", db0, 27.8, db0 + 1.0, 28.6)
-        c.label("metal1_text", "gnd", db0 + 0.5, 28.2)
-        tb_stack = (tbx1 + 0.6, tby0 - 0.45, tbx1 + 1.8, tby1 + 0.45)
-        c.box("metal1", tbx1 - 0.5, tby0, tb_stack[2], tby1)
+        c.box("metal2", wx1 - 0.5, wy0, da0 + 1.0, wy1)
+        c.box("metal2", da0, da1, da0 + 1.0, wy1)
+        c.box("metal2", da0, da1, da2, da3)
+        c.cuts("via1", 0.19, 0.29, da0 + 0.06, da1 + 0.05, da2 - 0.06, da3 - 0.05)
+        tie = (db3 + 0.8, db3 + 1.6)
+        c.tap(db0, tie[0], db2, tie[1])
+        c.box("metal1", db0, db1, db2, tie[1])
+        c.box("metal1_pin", db2 - 1.0, tie[0], db2, tie[1])
+        c.label("metal1_text", "gnd", db2 - 0.5, (tie[0] + tie[1]) / 2)
+        tb_stack = (tbx0 - 2.0, tby0 - 0.45, tbx0 - 0.6, tby1 + 0.45)
+        c.box("metal1", tb_stack[0], tb_stack[1], tbx0 + 0.5, tby1)
         c.stack("metal1", "metal2", *tb_stack)
-        c.box("metal2", tb_stack[0], tb_stack[1], right, tb_stack[3])
-        c.box("metal2_pin", right - 1.0, tb_stack[1], right, tb_stack[3])
-        c.label("metal2_text", "tb", right - 0.5, (tb_stack[1] + tb_stack[3]) / 2)
+        c.box("metal2", tb_stack[0] - 2.0, tb_stack[1], tb_stack[2], tb_stack[3])
+        c.box("metal2_pin", tb_stack[0] - 2.0, tb_stack[1], tb_stack[0] - 1.0, tb_stack[3])
+        c.label("metal2_text", "tb", tb_stack[0] - 1.5, (tb_stack[1] + tb_stack[3]) / 2)
 
-        # VARACTOR
-        block_x, block_y = gx0 + 1.1, 31.5
+        # VARACTOR, ITS GATE STRAP UNDER THE COUPLING CAPACITOR'S BOTTOM PLATE
+        block_x, block_y = gx0 + 0.6, gy1 - 1.8
         strap = self.draw_varactor(block_x, block_y)
-        gate_stack = (gx0 + 0.5, 27.8, gx0 + 4.5, 29.8)
-        c.box("metal5", gate_stack[0], gy1 - 0.5, gate_stack[2], gate_stack[3])
-        c.stack("metal2", "metal5", *gate_stack)
-        c.box("metal2", gate_stack[0], gate_stack[1], gate_stack[2], strap[3])
-        c.box("metal2", gate_stack[0], strap[1], strap[0] + 1.0, strap[3])
+        self.line_stack(strap, "metal2", "metal5")
+        c.box("metal5", strap[0] - 0.1, strap[1] - 0.1, strap[2] + 0.1, gy1)
 
-        # GATE FEED
-        rgate = self.put("xrgate", block_x - 3.5, block_y + 0.4)
+        # GATE FEED, RIGHT OF THE WELL, CLEAR OF THE COIL'S MARKER
+        width, height = self.block
+        rgate = self.put("xrgate", block_x + width + 3.6, block_y + 0.4)
         (ra0, ra1, ra2, ra3), = rgate["a"]
         (rb0, rb1, rb2, rb3), = rgate["b"]
-        c.box("metal2", ra0 - 0.3, ra1, gate_stack[2], ra3)
-        c.box("metal2", gate_stack[0], ra1, gate_stack[2], gate_stack[1])
+        c.box("metal2", strap[2] - 1.0, ra1, ra2 + 0.3, ra3)
+        c.box("metal2", strap[2] - 1.0, ra1, strap[2], strap[3])
         c.cuts("via1", 0.19, 0.29, ra0 + 0.05, ra1 + 0.05, ra2 - 0.05, ra3 - 0.05)
         c.box("metal1_pin", rb0, rb1, rb2, rb3)
         c.label("metal1_text", "gate_bias", (rb0 + rb2) / 2, (rb1 + rb3) / 2)
 
         # WELL FEED AND DECOUPLING
-        width, height = self.block
         rwell = self.put("xrwell", block_x + width + 1.6, block_y + 0.4)
         (wa0, wa1, wa2, wa3), = rwell["a"]
         (wb0, wb1, wb2, wb3), = rwell["b"]
@@ -274,17 +265,24 @@ class Quarter:
         (kx0, ky0, kx1, ky1), = cwell["top"]
         (mx0, my0, mx1, my1), = cwell["bottom"]
         c.box("topmetal1", well_stack[0], well_stack[1], well_stack[2], ky0 + 1.0)
-        ground = (mx0 - 3.0, my0 + 1.0, mx0 - 0.8, my0 + 3.2)
-        c.box("metal5", ground[0], ground[1], mx0 + 0.5, ground[3])
-        c.stack("metal1", "metal5", *ground)
-        c.tap(*ground)
 
         # The decoupling capacitor's return reaches the degeneration's ground tie in metal, not through the substrate.
-        strap = (wb2 + 1.5, wb2 + 5.5)
-        c.stack("metal1", "metal5", strap[0], db1, strap[1], 28.6)
-        c.box("metal5", strap[0], db1, strap[1], my0 + 1.0)
+        ground_strap = (max(rb2 + 1.5, db0 + 3.0), max(rb2 + 1.5, db0 + 3.0) + 4.0)
+        c.stack("metal1", "metal5", ground_strap[0], db1, ground_strap[1], tie[1])
+        c.box("metal5", ground_strap[0], db1, ground_strap[1], my0 + 1.0)
         self.right = right
         return c.cell
+
+    def line_stack(self, box, lower, upper):
+        """A line of via rows from lower to upper along a narrow horizontal box, with the metal of every level."""
+        c = self.canvas
+        first, last = STACK.index(lower), STACK.index(upper)
+        for metal in STACK[first:last + 1]:
+            c.box(metal, *box)
+        for below, above in zip(STACK[first:last], STACK[first + 1:last + 1]):
+            via, size, space, inner, outer = VIAS[(below, above)]
+            margin = max(inner, outer)
+            c.cuts(via, size, space, box[0] + margin, box[1], box[2] - margin, box[3])
 
     def draw_varactor(self, x, y):
         """The varactor in its isolated p-well, with the hole's corner at (x, y); returns its gate strap on Metal2."""

@@ -6,7 +6,7 @@ xcore coll base emit gnd npn13G2 Nx=4
 xcasc out vcb coll gnd npn13G2 Nx=4
 xtail emit tb tail_e gnd npn13G2 Nx=4
 xrdeg tail_e gnd gnd rppd w=20u l=1.015u
-xc2 emit x cap_cmim w=5.09u l=5.09u
+xc2 x emit cap_cmim w=5.09u l=5.09u
 xcc base gate cap_cmim w=10.315u l=10.315u
 xvar local_well gate local_well local_well sg13_lv_nmos w=39u l=0.2u ng=39
 xrgate gate gate_bias gnd rppd w=0.5u l=9.46u
