@@ -274,6 +274,58 @@ def coupling_reach(stack, name):
     return COUPLING_REACH * stack.conductor(name).smin
 
 
+def rising(stack, layers):
+    """The conductor layers given, from the substrate up by their height in the stack."""
+    heights = {}
+    for layer in layers:
+        try:
+            heights[layer] = stack.height(CONDUCTORS[layer])[0]
+        except itf.ItfError as error:
+            raise ExtractionError(f"the stack cannot place {layer}: {error}") from None
+    return sorted(layers, key=lambda layer: heights[layer])
+
+
+def plate_cap_per_um2(stack, lower, upper):
+    """Parallel-plate capacitance in F per um2 from the top of a lower conductor to the bottom of an upper one,
+    the dielectrics between them taken in series."""
+    try:
+        top = stack.height(lower)[1]
+        bottom = stack.height(upper)[0]
+    except itf.ItfError as error:
+        raise ExtractionError(str(error)) from None
+    if bottom <= top + 1e-9:
+        raise ExtractionError(f"{upper} does not lie above {lower} in the stack")
+    covered = series = 0.0
+    for layer in stack.dielectrics:
+        overlap = min(bottom, layer.bottom + layer.thickness) - max(top, layer.bottom)
+        if overlap > 0:
+            covered += overlap
+            series += overlap / layer.er
+    if covered < (bottom - top) - 1e-9:
+        raise ExtractionError(f"the stack has no dielectric over part of the gap from {lower} to {upper}")
+    return itf.EPSILON_0 / (series * 1e-6) * 1e-12
+
+
+def shielded(metal, below):
+    """(open part, [(net, lower layer, Region)]) of a conductor's metal, split by the metal under it.
+
+    below holds (layer, {net: Region}) from the nearest lower layer down. The nearest layer under a spot takes
+    that spot, and only the open part still sees the substrate.
+    """
+    uncovered = metal.dup()
+    pieces = []
+    for layer, wires in below:
+        if uncovered.is_empty():
+            break
+        for net, region in wires.items():
+            piece = uncovered & region
+            if not piece.is_empty():
+                pieces.append((net, layer, piece))
+        for region in wires.values():
+            uncovered -= region
+    return uncovered, pieces
+
+
 def facing_edges(first, second, reach):
     """(distance, length, (x, y)) in dbu of each stretch where an edge of first faces one of second closer than reach."""
     if first.is_empty() or second.is_empty() or not first.bbox().enlarged(reach, reach).overlaps(second.bbox()):
@@ -512,7 +564,8 @@ def net_name(net, ports):
 
 def extract(database_path, gds, top, ports, stack=None, schematic=None):
     """Our extraction: the kit's devices and nets, with wire resistance, and area, fringe and coupling capacitance
-    from the ITF stack. With the schematic, names that the kit's reader put in upper case get their own case back."""
+    from the ITF stack. Metal over lower metal couples by its area to that metal instead of the substrate, except
+    in device footprints. With the schematic, names that the kit's reader put in upper case get their own case back."""
     stack = stack or itf.kit_stack()
     database = read_database(database_path)
     dbu = database.internal_layout().dbu
@@ -571,6 +624,7 @@ def extract(database_path, gds, top, ports, stack=None, schematic=None):
 
     # DEVICES
     coils = []
+    owned = db.Region()  # device footprints, where metal keeps its area to the substrate
     for device in circuit.each_device():
         kind = device.device_class().name.lower()
         if kind in TAP_CLASSES:
@@ -593,6 +647,8 @@ def extract(database_path, gds, top, ports, stack=None, schematic=None):
 
         nodes = []
         area = footprint(database, device, halo) if kind not in INDUCTOR_CLASSES else None
+        if area is not None:
+            owned += area
         for terminal in order:
             net = connected[terminal]
             if net.cluster_id in substrate_ids:
@@ -645,16 +701,20 @@ def extract(database_path, gds, top, ports, stack=None, schematic=None):
                                                           "lead_um": lead}
 
     # NETS
+    order = rising(stack, [layer for layer in CONDUCTORS if layer in layers])
     tech, ids = resistor_tech(stack)
     coarse, _ = resistor_tech(stack, MESH_RETRY_MIN_B)
     rename, labelled = {}, set()
     places = {}  # net: [(node, [(x, y)])]
+    overlaps = []  # (upper net, lower net, farads, (x, y))
+    wiring = {layer: {cluster: metal for cluster, metal in ((cluster, shapes(net, layer)) for cluster, net in nets.items())
+                      if not metal.is_empty()} for layer in order}
     for cluster, net in nets.items():
         name = names[cluster]
         if cluster in substrate_ids:
             continue
         geometry, farads = {}, 0.0
-        for layer in CONDUCTORS:
+        for level, layer in enumerate(order):
             metal = shapes(net, layer)
             if metal.is_empty():
                 continue
@@ -663,7 +723,18 @@ def extract(database_path, gds, top, ports, stack=None, schematic=None):
             for marker in markers.each():
                 inside = db.Region(marker) & regions.get(layer, db.Region())
                 edge -= (perimeter(metal) + perimeter(inside) - perimeter(metal + inside)) / 2
-            farads += metal.area() * dbu ** 2 * stack.area_cap_per_um2(CONDUCTORS[layer])
+
+            # SHIELDING BY LOWER METAL
+            below = [(lower, wiring[lower]) for lower in reversed(order[:level])]
+            uncovered, pieces = shielded(metal - owned, below)
+            uncovered += metal & owned
+            farads += uncovered.area() * dbu ** 2 * stack.area_cap_per_um2(CONDUCTORS[layer])
+            for other, lower, piece in pieces:
+                if names[other] == name:
+                    continue
+                per_um2 = plate_cap_per_um2(stack, CONDUCTORS[lower], CONDUCTORS[layer])
+                for polygon in piece.each():
+                    overlaps.append((cluster, other, polygon.area() * dbu ** 2 * per_um2, centre(polygon.bbox())))
             farads += edge * dbu * stack.fringe_cap_per_um(CONDUCTORS[layer])
         for via, (lower, upper, _) in VIAS.items():
             cuts = shapes(net, via) & shapes(net, lower) & shapes(net, upper)
@@ -761,6 +832,14 @@ def extract(database_path, gds, top, ports, stack=None, schematic=None):
                     couplings[(a, b)] += farads
                     coupled["|".join(sorted((names[first], names[second])))] += farads * 1e15
 
+    overlapped = defaultdict(float)
+    for upper, lower, farads, point in overlaps:
+        a, b = sorted((nearest(places[upper], point), nearest(places[lower], point)))
+        couplings[(a, b)] += farads
+        pair = "|".join(sorted((names[upper], names[lower])))
+        coupled[pair] += farads * 1e15
+        overlapped[pair] += farads * 1e15
+
     for (a, b), farads in couplings.items():
         if substrate in (a, b):
             shunts[b if a == substrate else a] = shunts.get(b if a == substrate else a, 0.0) + farads
@@ -769,6 +848,7 @@ def extract(database_path, gds, top, ports, stack=None, schematic=None):
     result.capacitors += [(a, b, farads) for (a, b), farads in sorted(couplings.items()) if substrate not in (a, b)]
     result.summary["substrate"] = substrate
     result.summary["coupling_fF"] = dict(sorted(coupled.items()))
+    result.summary["overlap_fF"] = dict(sorted(overlapped.items()))
     result.summary["wiring_fF"] = sum(farads for *_, farads in result.capacitors) * 1e15
     result.summary["nodes"] = len(result.nodes())
     return result

@@ -44,16 +44,16 @@ def size_coil(design):
     part = design["tank_coil"]
     if part["shape"] != "square" or part["turns"] != 1:
         raise DesignError("only one-turn square tank coils are drawn")
-    lead_ph, coil = 0.0, None
+    # The leads follow the drawing grid, so d is settled to half the diameter step and rounded once at the end.
+    lead_ph, last = 0.0, None
     for _ in range(LEAD_ITERATIONS):
         sized = spiral.size_for_inductance(part["inductance_ph"] - lead_ph, part["width_um"], part["space_um"],
                                            part["turns"], part["shape"], design["vco"]["centre_ghz"] * 1e9)
-        d = round(sized.d / DIAMETER_STEP) * DIAMETER_STEP
-        found = spiral.Coil(part["shape"], part["width_um"], part["space_um"], round(d, 6), part["turns"])
-        if found == coil:
-            return coil
-        coil = found
-        lead_ph = spiral.self_inductance(coil_leads(coil).total_um, coil.w, LEAD_THICKNESS_UM) * 1e12
+        if last is not None and abs(sized.d - last) < DIAMETER_STEP / 2:
+            d = round(sized.d / DIAMETER_STEP) * DIAMETER_STEP
+            return spiral.Coil(part["shape"], part["width_um"], part["space_um"], round(d, 6), part["turns"])
+        last = sized.d
+        lead_ph = spiral.self_inductance(coil_leads(sized).total_um, sized.w, LEAD_THICKNESS_UM) * 1e12
     raise DesignError(f"the coil and its leads did not settle in {LEAD_ITERATIONS} steps")
 
 

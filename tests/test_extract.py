@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import os
@@ -639,3 +640,179 @@ def test_command_line_without_schematic_or_database_fails(tmp_path):
     with pytest.raises(SystemExit) as stop:
         extract.main(["--gds", "a.gds", "--top", "x", "--ports", "a", "--out", str(tmp_path / "x.out")])
     assert stop.value.code != 0
+
+
+# SHIELDING BY LOWER METAL
+
+# TopMetal1 ends at 6.83 + 2.0 = 8.83 um and TopMetal2 starts at 11.63 um, 2.8 um of oxide (er 4.1) between them
+TOP_PLATES = EPSILON_0 * 4.1 / 2.8e-6 * 1e-12  # F per um2
+
+
+def stacked_cell(name, upper, same=False):
+    """The TopMetal2 plate of plate_cell on the feed of net upper, over a TopMetal1 plate.
+
+    The TopMetal1 plate hangs by a TopVia2 from a TopMetal2 line on the other feed, or with same from the plate itself.
+    The drawing for LB is the one for LA mirrored about the coil's axis.
+    """
+    layers = load()
+    cell = coil.tank_coil(SHAPE, name=name)
+    if same:
+        boxes = [("topmetal2", (-101, -119, -1, -19)), ("topvia2", (-30, -70, -29.1, -69.1)),
+                 ("topmetal1", (-81, -119, -21, -59))]
+    else:
+        boxes = [("topmetal2", (-101, -119, -1, -19)), ("topmetal2", (1, -131, 4, -19)),
+                 ("topvia2", (2.05, -130.5, 2.95, -129.6)), ("topmetal1", (-81, -131, 4, -59))]
+    side = 1 if upper == "la" else -1
+    for layer, (x0, y0, x1, y1) in boxes:
+        cell.add(gdstk.rectangle((x0 * side, y0), (x1 * side, y1), *layers[layer]))
+    return cell
+
+
+@pytest.fixture(scope="module")
+def stacked(tmp_path_factory):
+    """{case: (result, result without shielding, (database, gds, schematic))} for the stacked plates."""
+    found = {}
+    for case, upper, same in (("la_over_lb", "la", False), ("lb_over_la", "lb", False), ("la_over_la", "la", True)):
+        folder = tmp_path_factory.mktemp(case)
+        gds, schematic, database = coil_run(folder, stacked_cell("stacked", upper, same), SHAPE, "stacked")
+        shielded = extract.extract(database, gds, "stacked", PORTS, schematic=schematic)
+        with pytest.MonkeyPatch.context() as patch:
+            patch.setattr(extract, "shielded", lambda metal, below: (metal, []))
+            open_plates = extract.extract(database, gds, "stacked", PORTS, schematic=schematic)
+        found[case] = (shielded, open_plates, (database, gds, schematic))
+    return found
+
+
+@pytest.mark.parametrize("case", ["la_over_lb", "lb_over_la"])
+def test_plates_of_two_nets_couple_by_their_overlap(stacked, case):
+    result, _, _ = stacked[case]
+    # The TopMetal1 plate reaches 80 x 60 um under the 100 x 100 um TopMetal2 plate
+    assert TOP_PLATES == pytest.approx(12.965e-18, rel=1e-4)
+    hand = TOP_PLATES * 80 * 60
+    assert hand == pytest.approx(62.23e-15, rel=1e-3)
+    assert extract.plate_cap_per_um2(itf.kit_stack(), "TopMetal1", "TopMetal2") == pytest.approx(TOP_PLATES, rel=1e-9)
+    assert result.summary["overlap_fF"] == pytest.approx({"la|lb": hand * 1e15}, rel=1e-6)
+    assert result.summary["coupling_fF"]["la|lb"] > hand * 1e15
+    assert coupling_between(result) == pytest.approx(result.summary["coupling_fF"]["la|lb"] * 1e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["la_over_lb", "lb_over_la"])
+def test_shielded_area_leaves_the_substrate(stacked, case):
+    result, open_plates, _ = stacked[case]
+    upper, lower = ("la", "lb") if case == "la_over_lb" else ("lb", "la")
+    # The upper plate loses its 4800 um2 over the other net, the lower net's own 3 x 72 um line over its plate
+    drop = {upper: 80 * 60 * itf.area_cap_per_um2("TopMetal2"), lower: 3 * 72 * itf.area_cap_per_um2("TopMetal2")}
+    assert drop[upper] == pytest.approx(15.3e-15, rel=0.01)
+    for net in (upper, lower):
+        change = (open_plates.summary["nets_fF"][net] - result.summary["nets_fF"][net]) * 1e-15
+        assert change == pytest.approx(drop[net], rel=1e-6), net
+    assert open_plates.summary["overlap_fF"] == {}
+
+
+def test_plate_partly_over_lower_metal_counts_its_open_part(stacked, plate):
+    result, _, _ = stacked["la_over_lb"]
+    gds, schematic, database = plate
+    alone = extract.extract(database, gds, "plate", PORTS, schematic=schematic)
+    # Same LA plate as plate_cell, 10000 um2 of which 4800 lie over the LB plate
+    change = (alone.summary["nets_fF"]["la"] - result.summary["nets_fF"]["la"]) * 1e-15
+    assert change == pytest.approx(80 * 60 * itf.area_cap_per_um2("TopMetal2"), rel=1e-6)
+
+
+def test_plates_of_one_net_do_not_couple(stacked):
+    result, open_plates, _ = stacked["la_over_la"]
+    assert result.summary["overlap_fF"] == {}
+    assert result.summary["coupling_fF"] == open_plates.summary["coupling_fF"]
+    # The 60 x 60 um TopMetal1 plate lies wholly under the TopMetal2 plate
+    change = (open_plates.summary["nets_fF"]["la"] - result.summary["nets_fF"]["la"]) * 1e-15
+    assert change == pytest.approx(60 * 60 * itf.area_cap_per_um2("TopMetal2"), rel=1e-6)
+
+
+def test_swapped_drawing_swaps_the_nets(stacked):
+    first, _, _ = stacked["la_over_lb"]
+    second, _, _ = stacked["lb_over_la"]
+    assert first.summary["overlap_fF"] == pytest.approx(second.summary["overlap_fF"], rel=1e-9)
+    assert first.summary["nets_fF"]["la"] == pytest.approx(second.summary["nets_fF"]["lb"], rel=1e-6)
+    assert first.summary["nets_fF"]["lb"] == pytest.approx(second.summary["nets_fF"]["la"], rel=1e-6)
+
+
+def test_layer_order_comes_from_the_stack(stacked, monkeypatch):
+    result, _, (database, gds, schematic) = stacked["la_over_lb"]
+    monkeypatch.setattr(extract, "CONDUCTORS", dict(reversed(extract.CONDUCTORS.items())))
+    turned = extract.extract(database, gds, "stacked", PORTS, schematic=schematic)
+    assert turned.summary["overlap_fF"] == pytest.approx(result.summary["overlap_fF"], rel=1e-9)
+    assert turned.summary["nets_fF"] == pytest.approx(result.summary["nets_fF"], rel=1e-9)
+
+
+def test_stack_without_a_drawn_layer_fails(stacked):
+    _, _, (database, gds, schematic) = stacked["la_over_lb"]
+    stack = itf.kit_stack()
+    garbled = dataclasses.replace(stack, conductors=tuple(layer for layer in stack.conductors if layer.name != "TopMetal1"))
+    with pytest.raises(extract.ExtractionError, match="TopMetal1"):
+        extract.extract(database, gds, "stacked", PORTS, stack=garbled, schematic=schematic)
+
+
+# SHIELDING PIECES
+
+def test_nearest_lower_layer_takes_the_spot():
+    metal = strip(0, 0, 10000, 10000)
+    middle = {"b": strip(0, 0, 4000, 10000)}
+    bottom = {"c": strip(0, 0, 10000, 10000)}
+    uncovered, pieces = extract.shielded(metal, [("metal2", middle), ("metal1", bottom)])
+    assert uncovered.is_empty()
+    assert [(net, layer, piece.area()) for net, layer, piece in pieces] == [("b", "metal2", 4e7), ("c", "metal1", 6e7)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_nets_under_one_plate_share_it(order):
+    metal = strip(0, 0, 10000, 10000)
+    wires = dict([("a", strip(-500, 0, 3000, 10000)), ("b", strip(6000, 2000, 12000, 5000))][::order])
+    uncovered, pieces = extract.shielded(metal, [("metal1", wires)])
+    assert {net: piece.area() for net, _, piece in pieces} == {"a": 3e7, "b": 4000 * 3000}
+    assert uncovered.area() == 1e8 - 3e7 - 4000 * 3000
+
+
+def test_plate_beside_lower_metal_is_open():
+    metal = strip(0, 0, 1000, 1000)
+    uncovered, pieces = extract.shielded(metal, [("metal1", {"a": strip(1000, 0, 2000, 1000)})])
+    assert pieces == []
+    assert uncovered.area() == 1e6
+
+
+def test_plate_capacitance_takes_the_dielectrics_in_series():
+    stack = itf.parse("DIELECTRIC top {THICKNESS=2 ER=4}\nCONDUCTOR M2 {THICKNESS=0.5 RPSQ=1 WMIN=1 SMIN=1}\n"
+                      "DIELECTRIC upper {THICKNESS=1 ER=8}\nDIELECTRIC lower {THICKNESS=1.5 ER=2}\n"
+                      "CONDUCTOR M1 {THICKNESS=0.5 RPSQ=1 WMIN=1 SMIN=1}\nDIELECTRIC bottom {THICKNESS=1 ER=4}\n")
+    # M1 sits at 1 um and ends at 1.5, M2 sits at 3.5: 1 um of er 2 and 1 um of er 8 between them
+    hand = EPSILON_0 / ((1 / 2 + 1 / 8) * 1e-6) * 1e-12
+    assert extract.plate_cap_per_um2(stack, "M1", "M2") == pytest.approx(hand, rel=1e-9)
+    assert extract.plate_cap_per_um2(itf.kit_stack(), "Metal1", "Metal2") == pytest.approx(EPSILON_0 * 4.1 / 0.5e-6 * 1e-12)
+
+
+def test_plate_capacitance_upside_down_fails():
+    with pytest.raises(extract.ExtractionError, match="above"):
+        extract.plate_cap_per_um2(itf.kit_stack(), "TopMetal2", "TopMetal1")
+
+
+def test_plate_capacitance_to_a_missing_layer_fails():
+    with pytest.raises(extract.ExtractionError, match="Metal9"):
+        extract.plate_cap_per_um2(itf.kit_stack(), "Metal1", "Metal9")
+
+
+def test_gap_without_dielectric_fails():
+    stack = itf.kit_stack()
+    holed = dataclasses.replace(stack, dielectrics=tuple(layer for layer in stack.dielectrics if layer.name != "ox1"))
+    with pytest.raises(extract.ExtractionError, match="no dielectric"):
+        extract.plate_cap_per_um2(holed, "Metal1", "Metal2")
+
+
+def test_layer_missing_from_the_stack_fails():
+    stack = itf.kit_stack()
+    garbled = dataclasses.replace(stack, conductors=tuple(layer for layer in stack.conductors if layer.name != "Metal3"))
+    with pytest.raises(extract.ExtractionError, match="metal3"):
+        extract.rising(garbled, ["metal2", "metal3"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_layers_rise_by_their_height(order):
+    names = ["topmetal2", "gatpoly", "metal5", "metal1"][::order]
+    assert extract.rising(itf.kit_stack(), names) == ["gatpoly", "metal1", "metal5", "topmetal2"]

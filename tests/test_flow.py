@@ -18,6 +18,14 @@ def test_default_design_gives_60_ph_with_the_leads():
     assert leff + lead == pytest.approx(60.0, abs=0.3)
 
 
+def test_small_tank_settles_although_its_leads_follow_the_grid():
+    # At 35 pH the rounded d and the gridded leads alternate between 11.12 and 11.13 um if d is rounded each step.
+    coil = flow.size_coil(flow.read_design(CASES / "small_tank.toml"))
+    leff = spiral.figures(coil, 80e9).leff * 1e12
+    lead = spiral.self_inductance(flow.coil_leads(coil).total_um, coil.w, flow.LEAD_THICKNESS_UM) * 1e12
+    assert coil.d == pytest.approx(11.12) and leff + lead == pytest.approx(35.0, abs=0.3)
+
+
 @pytest.mark.parametrize("name", ["lowest_centre.toml", "highest_centre.toml"])
 def test_centre_at_the_ends_of_the_range_is_accepted(name):
     assert flow.read_design(CASES / name)["vco"]["centre_ghz"] in (60.0, 110.0)
