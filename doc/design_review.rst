@@ -17,7 +17,10 @@ on the committed schematic; their figures are in the VCO note. The failing
 cases of rows 21 to 26 were measured during the design, with the osc bench's
 deck on earlier versions of the schematic (the sizer's output before commit
 5f59f2c, and one-off variants of it), and no command of the project repeats
-them; rows 27 to 31 quote the outside reviewer's own runs.
+them; rows 27 to 31 quote the outside reviewer's own runs. Rows 32 on come from
+drawing and extracting the quarter cell. Their failing cases were seen on the
+drawing in progress, with the kit's LVS deck, our extraction and the
+back-annotation runner, and the first drawing's netlists were not kept.
 
 .. list-table::
    :header-rows: 1
@@ -326,3 +329,66 @@ them; rows 27 to 31 quote the outside reviewer's own runs.
        fast_cold against -6 dBm.
      - Accepted as a stretch miss; the row gates nothing.
      - ``pout_dbm`` of the signoff spec run.
+   * - 32
+     - medium
+     - The kit's deck cuts device layers out of a coil where they reach into
+       the lead section of its IND marker. With the core HBT overlapping it,
+       the deck reported w 3.9 um and d 24.07 um, and LVS failed.
+     - Every device is kept clear of the IND marker.
+     - lvs of ``vco_quarter`` in the signoff run.
+   * - 33
+     - low
+     - The kit's deck reports d = 0 for a coil whose feed gap sits at a
+       corner instead of the middle of a side (a trial to shorten the lead to
+       S).
+     - The coil keeps its gap in the middle, and the lead to S is 18.8 um.
+     - lvs of ``tank_coil`` and ``vco_quarter``.
+   * - 34
+     - high
+     - The quarter's TopMetal2 leads outside the coil's marker (24.3 um) add
+       12.3 pH to the 60 pH tank. Left out, they put the band about 9% low.
+     - The sizer sizes the coil for 60 pH with its leads (d 19.57 um instead
+       of 23.87 um), and the ``inductor2`` model takes ``lead=`` in the
+       schematic and in our extraction.
+     - ``test_coil_with_leads_holds_the_design_inductance``,
+       ``test_ngspice_leads_add_the_bar_inductance``,
+       ``test_drawn_leads_equal_the_sized_leads``.
+   * - 35
+     - high
+     - First drawing: 22 ohm from the base to the coupling capacitor, 6.7 ohm
+       from the varactor to its well decoupling, and the decoupling's ground
+       plate reached ground only through the substrate. The extracted
+       quarter did not oscillate at any tuning voltage.
+     - A TopMetal1 bus from the base stack to the coupling capacitor, the
+       varactor's gate strap under the capacitor's bottom plate with vias on
+       every level, the well tie joined to the ring along its length, and a
+       Metal5 ground strap (0.41, 1.4 and 0.09 ohm).
+     - The back-annotation of the VCO note.
+   * - 36
+     - high
+     - Back-annotated, the drawn quarter's wiring (15.7 fF at each base,
+       19.9 fF at each varactor gate, 9.0 fF at each emitter, by our
+       extraction) moves f0 by -16.7% at tt and 1.65 V, far out of the band.
+       With the wiring in the sizer's benches no varactor gives the band at
+       60 or 45 pH, and at 35 pH the core does not start at fast_cold.
+     - Not fixed. The wiring must shrink at the base and the gate, or the
+       varactor needs a larger capacitance ratio, or the tank a smaller
+       inductance with shorter leads; each changes the plan and needs a
+       design review.
+     - The back-annotation of the VCO note; ``todo:recentring``.
+   * - 37
+     - medium
+     - With one extracted quarter and three schematic ones the two pairs do
+       not lock and run at different frequencies. With 2 fF added to one
+       quarter's base and emitter they locked with 12 to 32 degrees of
+       quadrature error.
+     - Not fixed; the same weak coupling at S as the mismatch row.
+     - The back-annotation of the VCO note; ``quadrature_mc`` on pending.
+   * - 38
+     - low
+     - KLayout's resistor extractor stopped with an internal error in its
+       mesh refinement on the tb net, whose pin covered its whole Metal2.
+     - The extraction tries a looser angle bound once and otherwise stops
+       with an error naming the net; the pin is drawn at the end of a longer
+       wire.
+     - ``make quarter-extract``.

@@ -2,15 +2,18 @@
 
 ondloopsizer sizes an 80 GHz quadrature Colpitts VCO and the charge-pump PLL around it on IHP SG13G2. It runs ngspice on the kit's models, draws the layouts with gdstk, extracts them from the kit's KLayout LVS database and hands every cell to `signoff`. Release 1 is the VCO and Release 2 the phase-frequency detector, charge pump and loop.
 
-Today the flow sweeps the HBT for its peak-fT current density, sizes and draws the tank coil, checks the coil's metal against its model and extracts it, and sizes the quadrature core and writes its schematic (`cells/vco.spice`). `signoff` runs the osc, tune and mc benches on that schematic at the three corners of the specification. The VCO's layout is not drawn yet. The parts of the specification that are not built or not met yet are listed in `signoff/pending`.
+Today the flow sweeps the HBT for its peak-fT current density, sizes and draws the tank coil, checks the coil's metal against its model and extracts it, and sizes the quadrature core and writes its schematic (`cells/vco.spice`). It then draws one quarter of the core (`vco_quarter`) around the kit's PCells, checks its coil, extracts it with every device and its wiring, and measures its wiring per net. `signoff` signs off the tank coil and the quarter as cells (DRC, LVS, extraction) and runs the osc, tune and mc benches on the schematic at the three corners of the specification. The VCO as a whole is not drawn yet. The parts of the specification that are not built or not met yet are listed in `signoff/pending`.
 
 ## Running it
 
 On a machine with the tools below, these two commands set up the Python environment and run everything:
 
-    make vco           # HBT sweep, tank coil, layout rules, extraction, VCO sizing and schematic on designs/vco.toml
+    make vco           # HBT sweep, tank coil, layout rules, extraction, VCO sizing and schematic, device library,
+                       # quarter cell, its coil rules, its extraction and wiring budget, on designs/vco.toml
     make test          # the tests
     make characterise  # time-step, start-up mode, S-termination and Greenhouse studies of the VCO, into build/studies (not run in CI)
+    make backannotate  # the osc bench at tt with the extracted quarter in the schematic, into build/backannotate (not run in CI;
+                       # it exits 1 when a run gives no figure)
 
 The steps are also the subcommands of the installed command `ondloopsizer` (sweep, size, draw, extract), which refuses a bad design file with a clear message.
 
@@ -34,7 +37,7 @@ The Python packages are numpy, scipy, sympy, spicelib, gdstk, klayout and pytest
 
 | Folder | Contents |
 |---|---|
-| `ondloopsizer/` | the package: kit access, ngspice runs, HBT sweep, ITF stack, coil model, varactor sweep, VCO sizer and schematic, waveform measures, studies, layout, layout rules, extraction, command line |
+| `ondloopsizer/` | the package: kit access, ngspice runs, HBT sweep, ITF stack, coil model, varactor sweep, VCO sizer and schematic, waveform measures, studies, device library and layout, layout rules, extraction, wiring budget, back-annotation, command line |
 | `designs/` | design inputs with the default specification |
 | `cells/` | generated schematic netlists, with their generator in the first line |
 | `benches/` | the ngspice decks of the osc, tune and mc benches; their post scripts are `python -m ondloopsizer.post` |

@@ -91,7 +91,7 @@ The kit's inductor2 PCell lists 33.303 pH for its default octagon (w 2 um, s 2.1
 
 ## Tank coil
 
-The plan asks for about 60 pH at 80 GHz. We take one square turn with w = 4 um, twice the TopMetal2 minimum width (TM2.a in the SG13G2 Layout Rules, section 5.25, and WMIN in the ITF file), and s = 2 um. A wider trace raises Q but adds metal area and outer size, and Q = 35 is well above the loaded tank Q of 10 that the phase-noise budget assumes. `size_for_inductance(60, 4, 2, 1, "square", 80e9)` gives d = 23.87 um after rounding to 10 nm, so the coil is 31.87 um across.
+The plan asks for about 60 pH at 80 GHz. We take one square turn with w = 4 um, twice the TopMetal2 minimum width (TM2.a in the SG13G2 Layout Rules, section 5.25, and WMIN in the ITF file), and s = 2 um. A wider trace raises Q but adds metal area and outer size, and Q = 35 is well above the loaded tank Q of 10 that the phase-noise budget assumes. `size_for_inductance(60, 4, 2, 1, "square", 80e9)` gives d = 23.87 um after rounding to 10 nm, so the coil is 31.87 um across. The drawn coil is smaller: the quarter cell's TopMetal2 leads add 12.3 pH, so the flow sizes the coil for 60 pH with them (d = 19.57 um, 47.7 pH by the current sheet; VCO note, section Tank leads).
 
 Output of `python -m ondloopsizer.spiral` (trace 105.5 um, metal 421.9 um2, Cox 1.342 fF over the whole coil):
 
@@ -122,27 +122,28 @@ Output of `python -m ondloopsizer.spiral --sweep`, the 60 pH coil against its wi
 
 ## Drawn tank coil
 
-`python -m ondloopsizer.flow coil` sizes the coil from `designs/vco.toml`, draws it with `ondloopsizer/layout/coil.py` and writes `cells/tank_coil.spice`. The cell `tank_coil` holds the ring on TopMetal2 with its feed gap at the bottom, two feeds that run 2 um down to the edge of the IND marker and 4 um on to the port labels `la` and `lb`, and a p+ substrate tap labelled `sub`. The IND marker follows the outline of the ring and the two feeds, with no margin, and carries the IND pins with the LA and LB texts at its lower edge and the text `inductor2`. The fill-exclusion layers of every metal, Activ and GatPoly cover the same outline.
+`python -m ondloopsizer.flow coil` sizes the coil from `designs/vco.toml` with the quarter's leads, draws it with `ondloopsizer/layout/coil.py` and writes `cells/tank_coil.spice`. The cell `tank_coil` holds the ring on TopMetal2 with its feed gap at the bottom, two feeds that run 2 um down to the edge of the IND marker and 4 um on to the port labels `la` and `lb`, and a p+ substrate tap labelled `sub`. The IND marker follows the outline of the ring and the two feeds, with no margin, and carries the IND pins with the LA and LB texts at its lower edge and the text `inductor2`. The fill-exclusion layers of every metal, Activ and GatPoly cover the same outline.
 
 | Item | Value | Made by |
 |---|---|---|
-| w, s, d, turns drawn | 4 um, 2 um, 23.87 um, 1 | `python -m ondloopsizer.flow coil` |
-| w, s, d, nr_r reported by the kit's LVS deck | 4 um, 2 um, 23.87 um, 1 | `make extract` (the kit's deck in `build/extract/tank_coil`), and `tests/test_layout.py` |
-| TopMetal2 inside the marker | 453.92 um2 | `make extract` (`build/extract/tank_coil.json`) |
+| w, s, d, turns drawn | 4 um, 2 um, 19.57 um, 1 | `python -m ondloopsizer.flow coil` |
+| w, s, d, nr_r reported by the kit's LVS deck | 4 um, 2 um, 19.57 um, 1 | `make extract` (the kit's deck in `build/extract/tank_coil`), and `tests/test_layout.py` |
+| TopMetal2 inside the marker | 385.12 um2 | `make extract` (`build/extract/tank_coil.json`) |
 | Coil layout rules | PASS | `make rules` (`build/vco/rules.txt`) |
-| Cell area | 1206.9 um2 | `signoff run signoff/vco.toml` |
+| Cell area | 925.5 um2 | `signoff run signoff/vco.toml` |
 
 Our extraction (`ondloopsizer/extract.py`) takes the devices and nets from the kit's LVS database. It writes the coil as `inductor2` with `shunts=0` and puts the capacitance of the ring inside the marker (area and fringe to the substrate, from the ITF stack) half on each end of the coil. The feeds outside the marker are wires, whose resistance comes from KLayout's R extractor. Its square-counting mode gives 0 ohm for a piece that is no longer than it is wide, such as our 4 um by 4 um feeds, so we use its tessellation mode, which lies within 5% of the sheet-resistance figure on these feeds.
 
 | Figure | Value | Made by |
 |---|---|---|
-| Ring capacitance to the substrate | 10.56 fF | `make extract` |
+| Ring capacitance to the substrate | 9.01 fF | `make extract` |
 | Feed capacitance, each | 0.52 fF | `make extract` |
-| Feed resistance, each | 10.1 mohm | `make extract` |
-| Wiring capacitance, ours | 11.59 fF | `make extract` |
-| Wiring capacitance, Magic's extraction in signoff | 5.88 fF | `signoff run signoff/vco.toml` (`build/signoff/vco/cells/tank_coil/flat.spice`) |
+| Feed resistance, each, from the marker edge to the port pin | 8.2 mohm | `make extract` |
+| Coupling between the feeds | 0.22 fF | `make extract` |
+| Wiring capacitance, ours | 10.26 fF | `make extract` |
+| Wiring capacitance, Magic's extraction in signoff | 5.12 fF | `signoff run signoff/vco.toml` (`build/signoff/vco/cells/tank_coil/flat.spice`) |
 
-Ours is twice Magic's figure. Both edges of the ring carry the fringe of a line over a plane, which for a 4 um trace 11.6 um above the substrate is about six times its plate term per unit length, so the fringe makes up 86% of the ring's figure. The 2-pi model's own oxide capacitance (1.34 fF for the whole coil, plate term only) is therefore well below what the extracted netlist carries. The test of the capacitance figures is a 100 um by 100 um TopMetal2 plate hung from a feed of the coil (`tests/test_extract.py`), whose capacitance lies within 1% of a hand calculation from the ITF thicknesses and permittivities.
+Ours is twice Magic's figure. Both edges of the ring carry the fringe of a line over a plane, which for a 4 um trace 11.6 um above the substrate is about six times its plate term per unit length, so the fringe makes up 86% of the ring's figure. The 2-pi model's own oxide capacitance (1.34 fF for the whole 23.87 um coil, plate term only) is therefore well below what the extracted netlist carries. The test of the capacitance figures is a 100 um by 100 um TopMetal2 plate hung from a feed of the coil (`tests/test_extract.py`), whose capacitance lies within 1% of a hand calculation from the ITF thicknesses and permittivities.
 
 ## Limits
 

@@ -2,7 +2,7 @@
 
 The VCO is four identical quarter cells around a star centre S. Each quarter is a Colpitts stage: an npn13G2 core whose base coil runs to S, C2 from the emitter to the pair node, an npn13G2 tail source, an npn13G2 cascode and an rppd collector load. Quarters 0 and 2 form pair A and quarters 1 and 3 pair B. The pairs are coupled through the common-mode network at S, which makes the in-phase state lossy at the second harmonic, so the fundamentals settle in quadrature. The cell `vco` in `cells/vco.spice` is written by the sizer (`make vco`, which runs `ondloopsizer size`) from `designs/vco.toml` and the HBT sweep. It holds only kit devices and our `inductor2` coils; the bench supplies vcc, vtune, the loads and their DC blocks.
 
-This note is the start of the datasheet. Every figure names the run that made it. The layout is not drawn yet, so every figure here is of the schematic.
+This note is the start of the datasheet. Every figure names the run that made it. The quarter cell is drawn, extracted and signed off as a cell (sections Quarter layout to Back-annotation), but the VCO as a whole is not drawn yet, so the figures of the specification rows are of the schematic.
 
 ## Ports
 
@@ -19,7 +19,7 @@ The quadrature sequence is set at start-up. Both senses are stable, so a system 
 
 Each quarter holds:
 
-- the core HBT, its base coil to S (one-turn square `inductor2` on TopMetal2), and C2 (cap_cmim) from its emitter to the pair node XA or XB;
+- the core HBT, its base coil to S (one-turn square `inductor2` on TopMetal2, with its feed leads), and C2 (cap_cmim) from its emitter to the pair node XA or XB;
 - the tail HBT with an rppd degeneration of 0.1 V;
 - the cascode HBT, whose base line is common to all quarters, and the rppd load from its collector to the pair's 160 GHz node;
 - the varactor, an sg13_lv_nmos whose source, drain and body sit on a local well node, coupled to the base by a cap_cmim. The gate is fed from the gate bias line through 5 kohm. The local well has its own 2 pF decoupling and a 10 kohm feed from the tuning line.
@@ -44,21 +44,21 @@ The sizer works in the order of the plan's procedure. Its own ngspice runs each 
 6. Start-up. The impedance into the base of quarter 0 at 80 GHz, with the coils of pair A opened and the varactor branch and bias feeds in place, gives the negative resistance of the core. Its ratio to the coil's series resistance must be at least 2 at slow_hot at both tuning ends, or the sizer stops.
 7. Headroom. Operating points at slow_hot (3.135 V) and fast_cold (3.465 V), with the extremes of the corner transients, give the table below. Any HBT over 1.6 V, or a tail under 0.3 V, stops the sizer.
 
-The sizer's transients use a 0.1 ps step and 3 ns, to keep `make vco` short; the benches use 0.05 ps and 6 ns. The band margin of 0.6% covers the difference: at tt the sizer puts the band at 77.03 to 85.53 GHz and the tune bench measures 77.09 to 85.60 GHz (figures below).
+The sizer's transients use a 0.1 ps step and 3 ns, to keep `make vco` short; the benches use 0.05 ps and 6 ns. The band margin of 0.6% covers the difference: at tt the sizer puts the band at 77.11 to 85.66 GHz and the tune bench measures 77.16 to 85.74 GHz (figures below).
 
 Output of `make vco` (`build/vco/sizing.json`) on the default design:
 
 | Part | Value |
 |---|---|
 | Branch current at tt | 6.0 mA, Nx 4 for core, cascode and tail (1.5 mA per emitter) |
-| Tank coil | square, one turn, w 4 um, s 2 um, d 23.87 um: 60.0 pH by the current sheet, Q 35 at 80 GHz |
+| Tank coil | square, one turn, w 4 um, s 2 um, d 19.57 um: 47.7 pH by the current sheet, Q 33.6 at 80 GHz, and 24.3 um of leads (12.3 pH), 60.0 pH in all |
 | C1 (core base-emitter at tt) | 44.1 fF |
 | C2 | 39.7 fF (cap_cmim 5.09 um square) |
 | Varactor | sg13_lv_nmos 39 um / 0.2 um in 39 fingers |
-| Coupling capacitor | 161.2 fF (cap_cmim 10.315 um square) |
+| Coupling capacitor | 159.5 fF (cap_cmim 10.26 um square) |
 | Gate bias, well divider | 0.687 V from vcc, 0.174 of vtune |
-| Star capacitor and feed | 90.2 fF, 300 ohm from the S reference |
-| 160 GHz feed coils | square, one turn, w 4 um, s 2 um, d 32.66 um, for 11.4 fF at out160p |
+| Star capacitor and feed | 89.9 fF, 300 ohm from the S reference |
+| 160 GHz feed coils | square, one turn, w 4 um, s 2 um, d 32.67 um, for 11.4 fF at out160p |
 | Reference, tail mirror | 250 uA PTAT, rppd 288.8 ohm and 409.1 ohm |
 | Supply current at tt (operating point) | 27.5 mA |
 
@@ -75,12 +75,12 @@ Operating points of `make vco` at the supply extremes, with the least and larges
 
 | Element | slow_hot, 3.135 V | fast_cold, 3.465 V |
 |---|---|---|
-| Tail Vce at rest, least, peak | 0.694, 0.420, 1.027 V | 0.894, 0.522, 1.443 V |
+| Tail Vce at rest, least, peak | 0.694, 0.420, 1.023 V | 0.894, 0.523, 1.436 V |
 | Degeneration drop | 0.105 V | 0.089 V |
-| Core Vce at rest, peak | 0.948, 1.423 V | 0.987, 1.534 V |
-| Cascode Vce at rest, peak | 1.059, 1.282 V | 1.223, 1.457 V |
+| Core Vce at rest, peak | 0.948, 1.419 V | 0.987, 1.529 V |
+| Cascode Vce at rest, peak | 1.059, 1.281 V | 1.223, 1.452 V |
 | Load drop | 0.316 V | 0.260 V |
-| Base-collector peak of the core | 0.348 V | 0.557 V |
+| Base-collector peak of the core | 0.344 V | 0.550 V |
 | Largest Vce of a bias HBT | 0.763 V | 0.881 V |
 
 Every HBT stays under the 1.6 V breakdown row and the tail above 0.3 V. The divider is proportional to vcc, so the 0.33 V supply step is shared between the tail and the cascode rather than landing on the tail alone. The core rests at 0.95 V, below the plan's 1.1 V, because C2 below C1 lets the emitter swing about 0.55 V. The cost is a forward base-collector voltage of up to 0.56 V at the current peak at fast_cold.
@@ -91,25 +91,25 @@ The one-port into the core base at 80 GHz and slow_hot (`make vco`):
 
 | vtune | Core | Coil | Ratio |
 |---|---|---|---|
-| 0.5 V | -2.46 ohm | 0.85 ohm | 2.89 |
-| 2.8 V | -5.57 ohm | 0.85 ohm | 6.53 |
+| 0.5 V | -2.48 ohm | 0.91 ohm | 2.73 |
+| 2.8 V | -5.59 ohm | 0.91 ohm | 6.14 |
 
-The low end is the weaker, because the varactor branch is largest there and its Q is lowest.
+The coil's loss includes the skin resistance of its leads (0.196 ohm of the 0.91 ohm). The low end is the weaker, because the varactor branch is largest there and its Q is lowest.
 
 ## S network
 
-In the quadrature state the second harmonics of the two pairs are in antiphase and cancel at S, so S carries only the fourth harmonic. In the in-phase state they add at S. Seen from the bases of one pair in that state, the two coils (L/2) and half the S capacitor form a series branch, shunted by the pair's common-mode base capacitance (2 Cb). The sizer places the parallel resonance of this network, w^2 = (2/L)(2/Cs + 1/(2Cb)), at 0.975 of the middle of the second-harmonic band at tt (162.3 GHz), with Cb measured at that frequency (66.9 fF). Near that resonance the in-phase mode sees a high, lossy impedance at its second harmonic.
+In the quadrature state the second harmonics of the two pairs are in antiphase and cancel at S, so S carries only the fourth harmonic. In the in-phase state they add at S. Seen from the bases of one pair in that state, the two coils (L/2) and half the S capacitor form a series branch, shunted by the pair's common-mode base capacitance (2 Cb). The sizer places the parallel resonance of this network, w^2 = (2/L)(2/Cs + 1/(2Cb)), at 0.975 of the middle of the second-harmonic band at tt (162.5 GHz), with Cb measured at that frequency (66.5 fF). Near that resonance the in-phase mode sees a high, lossy impedance at its second harmonic.
 
 The impedance into S with the termination in place (`make vco`, tt, vtune 1.65 V):
 
 | Frequency | Impedance |
 |---|---|
-| 160 GHz | 129.5 + 46.3j ohm |
-| 320 GHz | 0.28 - 6.83j ohm |
+| 160 GHz | 123.9 + 49.4j ohm |
+| 320 GHz | 0.28 - 6.86j ohm |
 
 This is the opposite of the plan's first rule, which kept the resonances away from 2 f0. The fourth harmonic sees a low impedance, away from any resonance.
 
-Run: `python -m ondloopsizer.studies star --netlist cells/vco.spice --out build/studies` on the schematic of commit 4c339db. The osc bench (20-degree start, 6 ns) with the S capacitor at the sized value, at 0.67 and 1.33 times it, and at the values that put the in-phase resonance at 0.85 and 1.15 of the middle of the 2 f0 band. Quadrature error in degrees ("n/s" where the run never settled, with the error it drifted through):
+Run: `python -m ondloopsizer.studies star --netlist cells/vco.spice --out build/studies` on the schematic of commit 4c339db, before the coil was sized with its leads (d 23.87 um, coupling capacitor 161.2 fF, S capacitor 90.2 fF); it was not repeated on the present schematic. The osc bench (20-degree start, 6 ns) with the S capacitor at the sized value, at 0.67 and 1.33 times it, and at the values that put the in-phase resonance at 0.85 and 1.15 of the middle of the 2 f0 band. Quadrature error in degrees ("n/s" where the run never settled, with the error it drifted through):
 
 | S capacitor | Resonance | tt 0.5 | tt 1.65 | tt 2.8 | slow_hot 0.5 | slow_hot 1.65 | slow_hot 2.8 | fast_cold 0.5 | fast_cold 1.65 | fast_cold 2.8 | Under 3 deg |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -123,29 +123,29 @@ Above the band the in-phase mode wins at slow_hot, below it at fast_cold. Only t
 
 ## Figures on the schematic
 
-Run: `signoff run signoff/vco.toml -v` on the schematic of commit 4c339db (unchanged since), which ended SIGNOFF OPEN. CI repeats it on every submission. The osc bench starts the pairs 20 degrees off quadrature and measures the last 40 periods of 6 ns at a 0.05 ps maximum step.
+Run: `signoff run signoff/vco.toml -v` on the schematic of commit f4238c2 (unchanged since), which ended SIGNOFF OPEN. CI repeats it on every submission. The osc bench starts the pairs 20 degrees off quadrature and measures the last 40 periods of 6 ns at a 0.05 ps maximum step.
 
 | Corner | vtune (V) | f0 (GHz) | Quadrature error (deg) | Sequence | Supply (mA) | Least swing (mV) | Imbalance (dB) | Largest Vce (V) | Base-collector peak (V) | Tail least Vce (V) | Thin oxide (V) | Pout (dBm) | P2 (dBm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.50 | 77.09 | 0.006 | +1 | 27.6 | 166 | 0.000 | 1.498 | 0.508 | 0.468 | 0.920 | -5.61 | -15.1 |
-| tt | 1.65 | 81.66 | 0.003 | +1 | 27.6 | 165 | 0.000 | 1.498 | 0.499 | 0.496 | 0.731 | -5.66 | -14.3 |
-| tt | 2.80 | 85.60 | 0.001 | +1 | 27.6 | 167 | 0.000 | 1.485 | 0.515 | 0.520 | 0.569 | -5.57 | -15.1 |
-| slow_hot | 0.50 | 74.19 | 0.004 | +1 | 26.4 | 159 | 0.000 | 1.426 | 0.346 | 0.415 | 0.818 | -5.99 | -18.8 |
-| slow_hot | 1.65 | 78.90 | 0.002 | +1 | 26.5 | 157 | 0.000 | 1.414 | 0.324 | 0.437 | 0.616 | -6.09 | -18.6 |
-| slow_hot | 2.80 | 82.84 | 0.002 | +1 | 26.5 | 160 | 0.000 | 1.399 | 0.338 | 0.448 | 0.444 | -5.93 | -19.3 |
-| fast_cold | 0.50 | 78.31 | 0.089 | +1 | 27.0 | 154 | 0.000 | 1.516 | 0.506 | 0.518 | 0.956 | -6.23 | -14.1 |
-| fast_cold | 1.65 | 83.30 | 0.003 | +1 | 27.0 | 153 | 0.000 | 1.541 | 0.520 | 0.548 | 0.765 | -6.31 | -12.5 |
-| fast_cold | 2.80 | 87.99 | 0.037 | +1 | 27.0 | 155 | 0.001 | 1.543 | 0.568 | 0.580 | 0.623 | -6.22 | -11.4 |
+| tt | 0.50 | 77.16 | 0.006 | +1 | 27.6 | 166 | 0.000 | 1.494 | 0.502 | 0.467 | 0.915 | -5.61 | -15.1 |
+| tt | 1.65 | 81.77 | 0.003 | +1 | 27.6 | 165 | 0.000 | 1.495 | 0.494 | 0.495 | 0.726 | -5.66 | -14.3 |
+| tt | 2.80 | 85.74 | 0.001 | +1 | 27.6 | 167 | 0.000 | 1.482 | 0.512 | 0.519 | 0.565 | -5.56 | -15.0 |
+| slow_hot | 0.50 | 74.22 | 0.005 | +1 | 26.4 | 158 | 0.000 | 1.423 | 0.342 | 0.416 | 0.814 | -6.01 | -18.9 |
+| slow_hot | 1.65 | 78.95 | 0.002 | +1 | 26.5 | 156 | 0.000 | 1.411 | 0.320 | 0.437 | 0.613 | -6.11 | -18.6 |
+| slow_hot | 2.80 | 82.90 | 0.001 | +1 | 26.5 | 159 | 0.000 | 1.396 | 0.335 | 0.449 | 0.441 | -5.95 | -19.4 |
+| fast_cold | 0.50 | 78.43 | 0.034 | +1 | 27.0 | 154 | 0.001 | 1.510 | 0.494 | 0.519 | 0.946 | -6.25 | -14.3 |
+| fast_cold | 1.65 | 83.40 | 0.004 | +1 | 27.0 | 153 | 0.000 | 1.536 | 0.511 | 0.548 | 0.758 | -6.32 | -12.6 |
+| fast_cold | 2.80 | 88.16 | 0.048 | +1 | 27.0 | 155 | 0.001 | 1.539 | 0.561 | 0.579 | 0.618 | -6.21 | -11.4 |
 
 Swing and power are of the fundamental at the 50 ohm loads; P2 is the differential second harmonic into 100 ohm. The largest Vce is over every npn13G2 of the cell, and the thin-oxide figure over every gate terminal of the varactors.
 
 | Corner | f_min (GHz) | f_max (GHz) | Range (%) | Kvco (GHz/V) |
 |---|---|---|---|---|
-| tt | 77.09 | 85.60 | 10.46 | 3.70 |
-| slow_hot | 74.19 | 82.84 | 11.01 | 3.76 |
-| fast_cold | 78.31 | 87.99 | 11.64 | 4.21 |
+| tt | 77.16 | 85.74 | 10.53 | 3.73 |
+| slow_hot | 74.22 | 82.90 | 11.04 | 3.77 |
+| fast_cold | 78.43 | 88.16 | 11.68 | 4.23 |
 
-Against the specification: the band holds 79 to 81 GHz at every corner (least margin 0.69 GHz on target_low at fast_cold, 1.84 GHz on target_high at slow_hot), the quadrature error is under 0.1 degree, the largest Vce leaves 57 mV to the 1.6 V row, and the thin oxide 0.36 V to the 1.32 V row. The output-power stretch row misses -6 dBm by up to 0.31 dB at fast_cold and slow_hot. The tuning range at tt is 10.5%, under the 11.4% that the plan asked for; the band still holds at every corner, because the window of the varactor narrowed the corner spread (2.9% and 3.2% at the top of the band, against the plan's 2.3% and 6.4%).
+Against the specification: the band holds 79 to 81 GHz at every corner (least margin 0.57 GHz on target_low at fast_cold, 1.90 GHz on target_high at slow_hot), the quadrature error is under 0.05 degree, the largest Vce leaves 61 mV to the 1.6 V row, and the thin oxide 0.37 V to the 1.32 V row. The output-power stretch row misses -6 dBm by up to 0.32 dB at fast_cold and slow_hot. The tuning range at tt is 10.5%, under the 11.4% that the plan asked for; the band still holds at every corner, because the window of the varactor narrowed the corner spread (2.8% and 3.3% at the top of the band, against the plan's 2.3% and 6.4%).
 
 ## Mismatch
 
@@ -153,9 +153,9 @@ The mc bench is the osc run at vtune 1.65 V and tt with 40 fixed-seed mismatch s
 
 | Samples measured | Least | Median | Largest | Within 5 degrees |
 |---|---|---|---|---|
-| 38 of 40 | 2.62 deg | 8.89 deg | 30.87 deg | 7 |
+| 36 of 40 | 2.28 deg | 8.99 deg | 28.44 deg | 6 |
 
-Samples 12 and 37 never settle: the amplitude or the quadrature error still moves between the halves of the measured window. The kit's mismatch model gives every npn13G2 instance an area spread of 10% (one sigma) whatever its Nx, which moves C1 and the tail current of each quarter. The pairs then differ in frequency by more than the S coupling can pull: the locked frequency of the 38 measured samples spreads with a sigma of 0.62 GHz (80.33 to 82.87 GHz), and the coupling that has to absorb the difference between the pairs settles in 0.5 to 8 ns from an in-phase start (mode study).
+Samples 12, 21, 36 and 37 never settle: the amplitude or the quadrature error still moves between the halves of the measured window. The kit's mismatch model gives every npn13G2 instance an area spread of 10% (one sigma) whatever its Nx, which moves C1 and the tail current of each quarter. The pairs then differ in frequency by more than the S coupling can pull: the locked frequency of the 36 measured samples spreads with a sigma of 0.62 GHz (80.45 to 82.95 GHz), and the coupling that has to absorb the difference between the pairs settles in 0.5 to 8 ns from an in-phase start (mode study).
 
 Three attempts were recorded, each a full mc run of 40 samples through signoff:
 
@@ -171,7 +171,7 @@ Attempt 3 halved the misses but did not bring the worst sample near 5 degrees, a
 
 The benches leave the npn13G2 switches at the kit's defaults, as the HBT sweep does: self-heating on (selft = 1, a thermal resistance of 3260 K/W at Nx = 4) and the excess-phase delay off (sw_nqs = 0). Self-heating stays on because each core dissipates about 6 mW and the bias point moves with it. The thermal time constant of a 4-emitter HBT is about 5 ns, so the short form runs 6 ns; the DC operating point already holds the resting heat, and only the change under oscillation settles during the run. sw_nqs = 1 moves f0 by -0.36% at tt and leaves the quadrature error alone (below), so it changes no row. The integration method is gear, and the maximum step 0.05 ps.
 
-Run: `python -m ondloopsizer.studies timestep --netlist cells/vco.spice --out build/studies` (part of `make characterise`) on the schematic of commit 4c339db. The osc transient at vtune 1.65 V, 6 ns, at the bench's step and at half of it:
+Run: `python -m ondloopsizer.studies timestep --netlist cells/vco.spice --out build/studies` (part of `make characterise`) on the schematic of commit 4c339db, before the coil was sized with its leads; it was not repeated on the present schematic. The osc transient at vtune 1.65 V, 6 ns, at the bench's step and at half of it:
 
 | Corner | f0 at 0.05 ps (GHz) | f0 at 0.025 ps (GHz) | Shift | Error at 0.05 ps (deg) | Error at 0.025 ps (deg) | Shift (deg) | Result |
 |---|---|---|---|---|---|---|---|
@@ -188,7 +188,7 @@ The quadrature error holds within 0.02 degrees everywhere, but f0 at fast_cold m
 
 ## Start-up modes
 
-Run: `python -m ondloopsizer.studies modes --netlist cells/vco.spice --out build/studies` on the schematic of commit 4c339db. Both pairs start in phase: bases 0 and 1 are kicked together and bases 2 and 3 half a period later, with one pair 1 ps ahead of the other. Each run lasts 15 ns. The settling time is the end of the first 20-period window from which the quadrature error stays under 3 degrees.
+Run: `python -m ondloopsizer.studies modes --netlist cells/vco.spice --out build/studies` on the schematic of commit 4c339db, before the coil was sized with its leads; it was not repeated on the present schematic. Both pairs start in phase: bases 0 and 1 are kicked together and bases 2 and 3 half a period later, with one pair 1 ps ahead of the other. Each run lasts 15 ns. The settling time is the end of the first 20-period window from which the quadrature error stays under 3 degrees.
 
 | Corner | vtune (V) | First pair | Sequence | Final error (deg) | Settled at (ns) |
 |---|---|---|---|---|---|
@@ -209,15 +209,107 @@ Every start settles in quadrature, and the kick order sets the sequence, as the 
 
 ## Coil model risk
 
-The tank coil is sized by the current sheet, the model of record, and the sizer prints the Greenhouse sum of the same coil beside it: 60.0 pH against 44.8 pH. We do not resize the coil. Run: `python -m ondloopsizer.studies greenhouse --netlist cells/vco.spice --out build/studies` on the schematic of commit 4c339db, with the tank coil's d set to 18.53 um, where the current sheet gives 44.8 pH:
+The tank coil is sized by the current sheet, the model of record, and the sizer prints the Greenhouse sum of the same coil beside it: 47.7 pH against 34.8 pH for the coil alone (the leads add 12.3 pH by Grover in both cases, so the tank holds 60.0 pH against 47.1 pH). We do not resize the coil. Run: `python -m ondloopsizer.studies greenhouse --netlist cells/vco.spice --out build/studies` on the schematic of commit f4238c2, which puts d = 14.8 um on the tank coil's line, where the current sheet gives the Greenhouse value, and keeps the leads:
 
 | Corner | f at vtune 0.5 V (GHz) | f at vtune 2.8 V (GHz) | Rows that fail |
 |---|---|---|---|
-| tt | 87.65 | 99.37 | f_max, target_low |
-| slow_hot | 83.84 | 95.05 | f_max, target_low |
-| fast_cold | 89.99 | 101.98 | f_max, target_low |
+| tt | 85.75 | 97.02 | f_max, target_low |
+| slow_hot | 82.04 | 92.93 | f_max, target_low |
+| fast_cold | 88.03 | 99.62 | f_max, target_low |
 
-If the Greenhouse value is right, the band sits about 14% high and misses both 79 GHz at the bottom and 90 GHz at the top at every corner. This is a stated model risk of the datasheet. No field solver is on the machine, so no third method decides between the two.
+If the Greenhouse value is right, the band sits about 12% high and misses both 79 GHz at the bottom and 90 GHz at the top at every corner. This is a stated model risk of the datasheet. No field solver is on the machine, so no third method decides between the two. It runs against the back-annotated shift, which moves the band down by 17%.
+
+## Quarter layout
+
+The quarter cell `vco_quarter` is drawn once, by `make quarter` (ondloopsizer/layout/quarter.py), around the kit's own devices. `make devices` runs the SG13_dev PCells in KLayout for every distinct kit device of `cells/vco.spice`, the bias and top-cell devices included, and writes them to `build/gds/devices.gds`, one cell each. Our gdstk code places them, draws the tank coil, the varactor's isolation and every wire. S is the origin of the cell. Apart from its part of the star hub, the quarter lies at x of -3 um or more and y of 5 um or more, so that the copies turned by 90, 180 and 270 degrees about S keep 2 um apart and touch only in the hub, where their TopMetal2 joins into one net.
+
+| Part | Place and wiring |
+|---|---|
+| Tank coil | outer left edge at x = -3 um, IND marker from y = 13 um, feeds pointing down at S; the left feed (LB) runs to S, the right one (LA) to the base |
+| Star lead | LB continues on TopMetal2 down to y = 0 and along the hub (4 um wide) to S |
+| Base | LA ends on a 4 um square via stack (TopMetal2 to Metal1) beside the core's base rail |
+| First row | core HBT, its emitter stack (Metal2 to Metal5), C2, cascode HBT and collector load, with a substrate tie row below them |
+| Coupling capacitor | right of the coil, fed from the base stack by a TopMetal1 bus 3 to 4 um wide over the core |
+| Varactor | its gate strap runs under the coupling capacitor's bottom plate, joined to it by a row of vias on every level |
+| Tail and degeneration | right of the coupling capacitor; the degeneration's ground tie carries the gnd label |
+| Well decoupling | 2 pF above the varactor, on a TopMetal1 stack along the whole well; its ground plate reaches the degeneration's tie by a Metal5 strap |
+
+C2 has its top plate on the pair node (`xc2 x emit`), so that the emitter reaches the bottom plate on Metal5 and the TopMetal1 bus of the base can pass. The kit's cap_cmim model is symmetric, so the swap changes no simulation.
+
+The varactor sits in a p-well isolated by nBuLay and an NWell ring with an N+ tie, the geometry of the kit's isolbox PCell drawn by our code but without the isolbox text, so that the kit's deck extracts no isolation diode. The ring, the p-well tie, the source and the drain all sit on the local well node. The PCell of the sg13_lv_nmos draws no gate contact, so the 39 gate fingers are joined by a poly bar with contacts and a Metal1 and Metal2 strap outside the channel.
+
+Every port is labelled on its metal in the cell: s, base (TopMetal2), x (TopMetal1), vcb, tb (Metal2), and gate_bias, well, p160, out and gnd (Metal1).
+
+### Tank leads
+
+The coil's leads outside its marker are part of the tank, so the sizer takes their length from the drawing rule of the quarter (`quarter.leads`) and sizes the coil for the design's 60 pH with the leads in. The coil's d and the lead to S depend on each other, so `flow.size_coil` iterates both until d settles on the 10 nm step.
+
+| Figure | Value |
+|---|---|
+| Lead to S, with this quarter's part of the hub | 18.785 um |
+| Lead to the base stack | 5.5 um |
+| Both, by Grover's formula for a 4 um by 3 um TopMetal2 bar | 24.285 um, 12.3 pH |
+| Coil by the current sheet | d 19.57 um, 47.7 pH, Q 33.6 at 80 GHz |
+| Tank in all | 60.0 pH |
+
+Before the leads were counted the coil was 23.87 um across the inside and the tank would have held 72.3 pH, which puts the band about 9% low. The `inductor2` model takes the length as `lead=`, and both the schematic and our extraction write it. The model adds the bar's inductance and, in the schematic only (shunts = 1), its skin resistance of 0.196 ohm at 80 GHz, because an extracted netlist carries the leads' resistance and capacitance as wiring. The layout rule script checks the quarter's coil as it checks the tank coil (`make quarter-rules`), and a test measures the drawn TopMetal2 outside the marker against the sized leads.
+
+The kit's deck reads the coil from its TopMetal2 inside the marker, with two traps that the drawing avoids. A device whose layers reach into the marker's lead section is cut out of the coil, and the deck then reported w = 3.9 um and d = 24.07 um. A feed gap moved from the middle of a side to the corner, which would have shortened the lead to S, makes the deck report d = 0. The coil therefore keeps its gap in the middle and every device stays clear of the marker.
+
+### Checks
+
+`signoff run signoff/vco.toml` passes drc (the kit's full KLayout deck), lvs (the kit's KLayout deck, because the cell holds a coil: 12 devices and 10 ports match) and pex for `vco_quarter`, with our extraction as its `extracted` netlist. Run: `signoff run signoff/vco.toml -v` on commit f4238c2, which ended SIGNOFF OPEN. The cell's area is 5896.8 um2.
+
+## Extraction of the quarter
+
+Our extraction (`make quarter-extract`, ondloopsizer/extract.py) reads the kit's LVS database and writes every device that the deck finds, with its schematic's name and parameters, the wire resistance of every net (KLayout's resistance extractor with the ITF sheet and via resistances) and the capacitance of every net to the substrate, with same-layer coupling between neighbouring wires. Device terminals are the ports of each net's resistor network, and inner nodes are removed, so the quarter comes out with 35 nodes: far fewer than 80 GHz would allow, since the cell is under 100 um across and a tenth of a wavelength in oxide is about 190 um.
+
+Output of `make quarter-extract quarter-wiring` (`build/extract/vco_quarter.json` and `build/vco/quarter_wiring.toml`). The own wiring is each net's capacitance to the substrate. The budget adds the coupling to other nets, counted on both sides, and the coil ring's capacitance, half at each end:
+
+| Net | Own wiring (fF) | Budget (fF) | Resistance of note |
+|---|---|---|---|
+| base | 9.87 | 15.70 | 0.41 ohm to the coupling capacitor, 1.2 ohm to the core's base rail |
+| gate | 19.26 | 19.86 | 1.4 ohm from the coupling capacitor to the varactor |
+| emit | 7.84 | 9.02 | 1.6 ohm to C2, 6.4 ohm to the tail's collector |
+| s | 1.85 | 6.66 | 0.03 ohm |
+| coll | 5.19 | 6.05 | 4.5 ohm to the cascode's emitter |
+| tail_e | 8.36 | 8.87 | 6.4 ohm to the degeneration |
+| local_well | 42.09 | 43.97 | 0.09 ohm to its decoupling |
+| out, p160, vcb, tb, x | 14.6 in all | 15.6 in all | 0.6 to 3.6 ohm |
+
+In all our extraction carries 122.95 fF of wiring against 97.4 fF in Magic's extraction of the same drawing (`build/signoff/vco/cells/vco_quarter/flat.spice` of `signoff run signoff/vco.toml -v` on commit f4238c2, whose drawing is unchanged since). Ours takes the area and fringe of every layer to the substrate, takes out the area that lies over lower metal (over another net it becomes a coupling capacitor with the plate value between the two layers), and keeps the fringe of every layer. The gate's 19.3 fF is mostly fringe: about 7 fF of the poly bar that joins the 39 fingers, and about 10 fF of the small pads of its Metal1 to Metal5 stack. Fringe between stacked edges of one net is counted in full, so the figure is high by an amount that we have not measured.
+
+The first drawing fed the coupling capacitor from the base through 2 by 2 via arrays on Metal4 and Metal2 (22 ohm), the varactor's source and drain reached the well decoupling through the 0.28 um ring metal (6.7 ohm), and the decoupling's ground plate met ground only through the substrate. The extracted quarter then did not oscillate at all. The drawing above brings the base to the coupling capacitor in 0.41 ohm, the gate to the varactor in 1.4 ohm and the well to its decoupling in 0.09 ohm.
+
+## Back-annotation
+
+Run: `make backannotate` on the drawing and extraction of commit 7c39eef (`build/backannotate/backannotate.md`). The osc bench at tt, with the extracted quarter in all four places, and with it in one place at a time while the other three stay schematic:
+
+| Netlist | vtune (V) | f0 (GHz) | f0 shift | Least swing (mV) | Swing shift (mV) | Quadrature error (deg) | Sequence |
+|---|---|---|---|---|---|---|---|
+| schematic | 0.5 | 77.16 | | 165.7 | | 0.006 | +1 |
+| all four extracted | 0.5 | not settled | | | | 16.5 to 18.4 | |
+| schematic | 1.65 | 81.77 | | 164.8 | | 0.003 | +1 |
+| all four extracted | 1.65 | 68.11 | -13.66 GHz, -16.7% | 145.8 | -19.0 | 0.27 | +1 |
+| schematic | 2.8 | 85.74 | | 166.7 | | 0.001 | +1 |
+| all four extracted | 2.8 | 71.70 | -14.04 GHz, -16.4% | 153.2 | -13.5 | 0.88 | +1 |
+| one extracted, in any of the four places | 0.5, 1.65, 2.8 | no common frequency | | | | | |
+
+With every quarter extracted, f0 falls by 16.4 to 16.7%, far out of the band that the plan needs, and at the bottom of the tuning range the quadrature has not settled by the end of the 6 ns run. With one quarter extracted and three schematic ones, the pair that holds the extracted quarter runs about 17% below the other and the two pairs never lock (35 to 45 rising crossings of out0 in 40 periods of the other pair). Swing drops by 13 to 19 mV, to 146 and 153 mV at tt against the 100 mV row.
+
+The fall comes from the wiring capacitance, not its resistance. In one-off runs of the extracted deck at tt and 1.65 V, on the extraction of commit f4238c2 before it took out the shielded area (67.77 GHz there; scratch copies of the netlist, not repeated by any command of the project), f0 returns to 81.9 GHz with every wiring capacitor removed and moves only to 68.4 GHz with every wiring resistor shorted. Removing the capacitors of one group at a time gives 73.9 GHz for the base, 73.0 GHz for the gate and local well, 70.4 GHz for the coil ring alone and 69.2 GHz for the emitter. The coil ring's share is physics that the `inductor2` model leaves out: its shunts hold only the plate term under the trace (0.3 fF at each end), while the ring with its fringe holds 4.5 fF at each end. The rest is the quarter's own wiring.
+
+### Re-centring
+
+We tried to re-centre the sizing by giving the sizer the drawn quarter's wiring. With a `[layout] wiring` entry in the design file the sizer adds the budget above to the quarter in every one of its own benches (`make quarter-wiring` writes it; the schematic itself stays free of these capacitors), so that it sizes the varactor and the coupling capacitor for the extracted band. Three attempts, each `ondloopsizer size` on a copy of `designs/vco.toml` with `wiring = "build/vco/quarter_wiring.toml"`:
+
+| Attempt | Tank | Sizer's answer |
+|---|---|---|
+| 1 | 60 pH (as now) | no varactor up to 400 um gives a varactor branch of 4.3 to 29.5 fF |
+| 2 | 45 pH | no varactor up to 400 um gives a branch of 23.2 to 51.9 fF |
+| 3 | 35 pH (d 11.12 um with 9.5 pH of leads) | no oscillation at fast_cold and vtune 0.5 V |
+
+At 60 pH the wiring takes most of the capacitance that the top of the band allows, and the branch would have to swing by a factor of 6.9. A smaller tank leaves room for the wiring, but the branch must still swing by 2.24 at 45 pH, and the varactor in its 0.2 to 0.6 V window swings by 2.08 at most before the coupling capacitor in series takes its share. At 35 pH the tank's parallel resistance is too low for the core at fast_cold. The sizing therefore stays as it is, and the row stays open (`todo:recentring`). Closing it needs less wiring at the base and the gate (a smaller base stack and bus, a shorter gate strap with fewer levels), a varactor with a larger swing in its window, or shorter leads for a smaller tank, each a change of the plan with a design review. The binding rows are judged on the extracted VCO, which is not drawn yet.
 
 ## CI cost
 
