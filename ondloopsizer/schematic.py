@@ -89,7 +89,7 @@ def coil(name, a, b, part):
 def quarter(sizing):
     core, parts = sizing["core"], sizing["parts"]
     lines = [f".subckt {QUARTER} {' '.join(QUARTER_PORTS)}",
-             coil("xcoil", "s", "base", sizing["tank_coil"]),  # the kit's deck gives LA to the feed on S
+             coil("xcoil", "s", "base", sizing["tank_coil"]),  # the kit's deck orders the terminals by place
              npn("xcore", "coll", "base", "emit", core["core_nx"]),
              npn("xcasc", "out", "vcb", "coll", core["cascode_nx"]),
              npn("xtail", "emit", "tb", "tail_e", core["tail_nx"]),

@@ -1,6 +1,5 @@
 import argparse
 import dataclasses
-import json
 import re
 import sys
 from pathlib import Path
@@ -111,7 +110,8 @@ class Quarter:
         if abs(bottom - MARKER_Y) > 1e-6:
             raise QuarterError("the coil's marker is off its row")
         (_, left_a), (_, left_b) = coil.feeds(shape)
-        # The feed on the left runs to S, so it carries LB; the deck takes the terminals from these texts.
+        # The kit's deck finds the coil's pins by these texts but orders its terminals by place, so the schematic
+        # names S, on the left feed, first.
         for text, left in (("LB", left_a), ("LA", left_b)):
             c.box("ind_pin", cx + left, bottom, cx + left + shape.w, bottom + shape.pin)
             c.label("ind_text", text, cx + left + shape.w / 2, bottom + shape.pin / 2)
@@ -123,7 +123,6 @@ class Quarter:
         c.box("topmetal2", base_x, PAD[0], base_x + shape.w, bottom)
         c.label("topmetal2_text", "base", base_x + shape.w / 2, bottom - 1.0)
         c.stack("metal1", "topmetal2", base_x, PAD[0], base_x + shape.w, PAD[1])
-        self.cx, self.ring_right = cx, cx + shape.outer / 2
         return base_x + shape.w
 
     # DRAWING
@@ -270,7 +269,6 @@ class Quarter:
         ground_strap = (max(rb2 + 1.5, db0 + 3.0), max(rb2 + 1.5, db0 + 3.0) + 4.0)
         c.stack("metal1", "metal5", ground_strap[0], db1, ground_strap[1], tie[1])
         c.box("metal5", ground_strap[0], db1, ground_strap[1], my0 + 1.0)
-        self.right = right
         return c.cell
 
     def line_stack(self, box, lower, upper):
