@@ -346,7 +346,8 @@ back-annotation runner, and the first drawing's netlists were not kept.
    * - 34
      - high
      - The quarter's TopMetal2 leads outside the coil's marker (24.3 um) add
-       12.3 pH to the 60 pH tank. Left out, they put the band about 9% low.
+       12.3 pH to the 60 pH tank. Left out, with the 23.87 um coil and its
+       26.4 um of leads, they would put the band about 10% low.
      - The sizer sizes the coil for 60 pH with its leads (d 19.57 um instead
        of 23.87 um), and the ``inductor2`` model takes ``lead=`` in the
        schematic and in our extraction.

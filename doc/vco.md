@@ -252,7 +252,7 @@ The coil's leads outside its marker are part of the tank, so the sizer takes the
 | Coil by the current sheet | d 19.57 um, 47.7 pH, Q 33.6 at 80 GHz |
 | Tank in all | 60.0 pH |
 
-Before the leads were counted the coil was 23.87 um across the inside and the tank would have held 72.3 pH, which puts the band about 9% low. The `inductor2` model takes the length as `lead=`, and both the schematic and our extraction write it. The model adds the bar's inductance and, in the schematic only (shunts = 1), its skin resistance of 0.196 ohm at 80 GHz, because an extracted netlist carries the leads' resistance and capacitance as wiring. The layout rule script checks the quarter's coil as it checks the tank coil (`make quarter-rules`), and a test measures the drawn TopMetal2 outside the marker against the sized leads.
+Before the leads were counted the coil was 23.87 um across the inside; drawn in this quarter it would have had 26.4 um of leads (13.8 pH), and the tank would have held 73.8 pH, which puts the band about 10% low. The `inductor2` model takes the length as `lead=`, and both the schematic and our extraction write it. The model adds the bar's inductance and, in the schematic only (shunts = 1), its skin resistance of 0.196 ohm at 80 GHz, because an extracted netlist carries the leads' resistance and capacitance as wiring. The layout rule script checks the quarter's coil as it checks the tank coil (`make quarter-rules`), and a test measures the drawn TopMetal2 outside the marker against the sized leads.
 
 The kit's deck reads the coil from its TopMetal2 inside the marker, with two traps that the drawing avoids. A device whose layers reach into the marker's lead section is cut out of the coil, and the deck then reported w = 3.9 um and d = 24.07 um. A feed gap moved from the middle of a side to the corner, which would have shortened the lead to S, makes the deck report d = 0. The coil therefore keeps its gap in the middle and every device stays clear of the marker.
 
@@ -313,15 +313,15 @@ At 60 pH the wiring takes most of the capacitance that the top of the band allow
 
 ## CI cost
 
-Run: `.ci/run` on a clean clone of commit 9e080c6 with an empty HOME, under `taskset -c 0,1` (two cores), which passed with SIGNOFF OPEN:
+Run: `.ci/run` on a clean clone of commit 6c5ba32 with an empty HOME, under `taskset -c 0,1` (two cores), which passed with SIGNOFF OPEN:
 
 | Step | Minutes |
 |---|---|
 | Install (apt, tools) | 0.0 |
-| Install (python) | 0.4 |
-| Build (`make vco`, with the sizer's 27 short transients) | 4.8 |
-| pytest | 0.6 |
-| signoff (osc, tune and mc on the schematic: 55 transients of 6 ns) | 31.5 |
-| Total | 37.3 |
+| Install (python) | 0.6 |
+| Build (`make vco`: the sizer's 27 short transients, the device library, the quarter, its rules, the kit's LVS and our extraction) | 5.2 |
+| pytest | 1.5 |
+| signoff (drc, lvs and pex of two cells; osc, tune and mc on the schematic: 55 transients of 6 ns) | 31.0 |
+| Total | 38.4 |
 
-One schematic transient of the short form costs about 1.15 core-minutes at the 0.05 ps step (31.5 minutes on two cores for 55 transients, with their post scripts), against the 0.7 core-minutes that the plan allows for an extracted one. The 40 mismatch samples are 73% of it. With the extracted netlist, pnoise, the faults and the charge pump still to come, the plan's 52 minutes will not hold at this step: the step must be settled first (the time-step study still fails at fast_cold), and then the short form shortened towards 5.5 ns or the mismatch run cut in periods, never in samples or corners.
+The drawn quarter adds about 0.4 minutes to the build and 0.2 minutes of drc, lvs and pex against the schematic-only flow (37.3 minutes on commit 9e080c6). One schematic transient of the short form costs about 1.1 core-minutes at the 0.05 ps step, against the 0.7 core-minutes that the plan allows for an extracted one, and the 40 mismatch samples are about 73% of the signoff step. With the extracted VCO, pnoise, the faults and the charge pump still to come, the plan's 52 minutes will not hold at this step: the step must be settled first (the time-step study still fails at fast_cold), and then the short form shortened towards 5.5 ns or the mismatch run cut in periods, never in samples or corners.
