@@ -324,4 +324,4 @@ Run: `.ci/run` on a clean clone of commit 6c5ba32 with an empty HOME, under `tas
 | signoff (drc, lvs and pex of two cells; osc, tune and mc on the schematic: 55 transients of 6 ns) | 31.0 |
 | Total | 38.4 |
 
-The drawn quarter adds about 0.4 minutes to the build and 0.2 minutes of drc, lvs and pex against the schematic-only flow (37.3 minutes on commit 9e080c6). One schematic transient of the short form costs about 1.1 core-minutes at the 0.05 ps step, against the 0.7 core-minutes that the plan allows for an extracted one, and the 40 mismatch samples are about 73% of the signoff step. With the extracted VCO, pnoise, the faults and the charge pump still to come, the plan's 52 minutes will not hold at this step: the step must be settled first (the time-step study still fails at fast_cold), and then the short form shortened towards 5.5 ns or the mismatch run cut in periods, never in samples or corners.
+Against the schematic-only flow of commit 9e080c6 (37.3 minutes), the drawn quarter adds about 0.4 minutes to the build, and its drc, lvs and pex run beside the benches within the same 31 minutes of the signoff step. One schematic transient of the short form costs about 1.1 core-minutes at the 0.05 ps step, against the 0.7 core-minutes that the plan allows for an extracted one, and the 40 mismatch samples are about 73% of the signoff step. With the extracted VCO, pnoise, the faults and the charge pump still to come, the plan's 52 minutes will not hold at this step: the step must be settled first (the time-step study still fails at fast_cold), and then the short form shortened towards 5.5 ns or the mismatch run cut in periods, never in samples or corners.
