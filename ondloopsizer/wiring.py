@@ -3,7 +3,8 @@ import re
 import sys
 from pathlib import Path
 
-from . import tomlfile
+from . import post, tomlfile
+from .waveform import MeasureError
 
 GENERATOR = "python -m ondloopsizer.wiring"
 CELL = "vco_quarter"
@@ -19,6 +20,7 @@ class WiringError(RuntimeError):
 
 
 def farads(text):
+    """A capacitance in F. Unlike SPICE, a trailing word after the scale is refused rather than ignored."""
     match = VALUE.match(text)
     if not match:
         raise WiringError(f"cannot read the capacitance {text}")
@@ -30,7 +32,10 @@ def subcircuit(text, cell):
     match = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends\b", text, re.M | re.S | re.I)
     if not match:
         raise WiringError(f"the netlist has no subcircuit {cell}")
-    return match.group(1).split(), [line for line in match.group(2).splitlines() if line.strip()]
+    try:
+        return match.group(1).split(), post.logical_lines(match.group(2))
+    except MeasureError as error:
+        raise WiringError(f"{cell}: {error}") from None
 
 
 def budget(text, cell=CELL):

@@ -18,8 +18,8 @@ LIBRARY = "SG13_dev"
 PCELLS = {"npn13g2": ("npn13G2", ("Nx",)), "sg13_lv_nmos": ("nmos", ("w", "l", "ng")),
           "sg13_hv_nmos": ("nmosHV", ("w", "l", "ng")), "sg13_hv_pmos": ("pmosHV", ("w", "l", "ng")),
           "cap_cmim": ("cmim", ("w", "l")), "rppd": ("rppd", ("w", "l"))}
+SCALES = {"u": 1.0, "n": 1e-3, "p": 1e-6, "f": 1e-9, "m": 1e3}  # to um; no suffix is metres
 TERMINALS = {"npn13G2": 4, "nmos": 4, "nmosHV": 4, "pmosHV": 4, "cmim": 2, "rppd": 3}
-SCALES = {"u": 1.0, "n": 1e-3, "p": 1e-6, "f": 1e-9, "m": 1e3}
 
 
 class DeviceError(RuntimeError):
@@ -36,15 +36,16 @@ class Device:
         words = [self.pcell] + [f"{key}{value.rstrip('u')}" for key, value in self.parameters]
         return "_".join(words).replace(".", "p")
 
-    def value(self, key):
-        return dict(self.parameters)[key]
-
 
 def _um(text):
+    """A size in um. Unlike SPICE, a trailing word after the scale is refused rather than ignored."""
     match = re.fullmatch(r"([0-9.eE+-]+)([unpfm]?)", text)
     if not match:
         raise DeviceError(f"cannot read the size {text}")
-    return float(match.group(1)) * SCALES.get(match.group(2), 1e6)
+    try:
+        return float(match.group(1)) * SCALES.get(match.group(2), 1e6)
+    except ValueError:
+        raise DeviceError(f"cannot read the size {text}") from None
 
 
 def from_line(line):

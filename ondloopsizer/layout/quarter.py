@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import coil, devices
+from . import coil, coilrules, devices
 from .draw import STACK, VIAS, Canvas, snap
 
 NAME = "vco_quarter"
@@ -62,25 +62,26 @@ def _instances(schematic):
         words = line.split()
         if device is not None:
             found[words[0].lower()] = (device, [word for word in words[1:] if "=" not in word][:-1])
-        elif words and words[0].lower() == "xcoil":
-            values = dict(word.split("=") for word in words if "=" in word)
-            found["xcoil"] = (values, words[1:3])
     return found
 
 
 class Quarter:
     def __init__(self, schematic, library_path):
         self.parts = _instances(schematic)
-        missing = {"xcoil", "xcore", "xcasc", "xtail", "xrdeg", "xc2", "xcc", "xvar", "xrgate", "xrwell", "xcwell",
+        missing = {"xcore", "xcasc", "xtail", "xrdeg", "xc2", "xcc", "xvar", "xrgate", "xrwell", "xcwell",
                    "xrload"} - set(self.parts)
         if missing:
             raise QuarterError(f"the quarter's schematic lacks {', '.join(sorted(missing))}")
+        try:
+            tank = [device for device in coilrules.read_schematic(schematic, top=NAME) if device.name == "xcoil"]
+        except coilrules.CoilRulesError as error:
+            raise QuarterError(str(error)) from None
+        if len(tank) != 1:
+            raise QuarterError("the quarter's schematic has no tank coil xcoil")
         self.library = gdstk.read_gds(str(library_path))
         self.cells = {cell.name: cell for cell in self.library.cells}
         self.layout = devices.read(library_path)
-        values = self.parts["xcoil"][0]
-        um = {key: float(values[key].rstrip("u")) for key in ("w", "s", "d")}
-        self.shape = coil.CoilShape(w=um["w"], s=um["s"], d=um["d"])
+        self.shape = coil.CoilShape(w=tank[0].w, s=tank[0].s, d=tank[0].d)
         self.canvas = Canvas(NAME)
 
     def device(self, instance):
