@@ -242,7 +242,7 @@ Every port is labelled on its metal in the cell: s, base (TopMetal2), x (TopMeta
 
 ### Tank leads
 
-The coil's leads outside its marker are part of the tank, so the sizer takes their length from the drawing rule of the quarter (`quarter.leads`) and sizes the coil for the design's 60 pH with the leads in. The coil's d and the lead to S depend on each other, so `flow.size_coil` iterates both until d settles on the 10 nm step.
+The coil's leads outside its marker are part of the tank, so the sizer takes their length from the drawing rule of the quarter (`quarter.leads`) and sizes the coil for the design's 60 pH with the leads in. The coil's d and the lead to S depend on each other, so `flow.size_coil` iterates both until d settles on the 10 nm step. Output of `make vco` on commit 7c39eef (unchanged since):
 
 | Figure | Value |
 |---|---|
@@ -264,7 +264,7 @@ The kit's deck reads the coil from its TopMetal2 inside the marker, with two tra
 
 Our extraction (`make quarter-extract`, ondloopsizer/extract.py) reads the kit's LVS database and writes every device that the deck finds, with its schematic's name and parameters, the wire resistance of every net (KLayout's resistance extractor with the ITF sheet and via resistances) and the capacitance of every net to the substrate, with same-layer coupling between neighbouring wires. Device terminals are the ports of each net's resistor network, and inner nodes are removed, so the quarter comes out with 35 nodes: far fewer than 80 GHz would allow, since the cell is under 100 um across and a tenth of a wavelength in oxide is about 190 um.
 
-Output of `make quarter-extract quarter-wiring` (`build/extract/vco_quarter.json` and `build/vco/quarter_wiring.toml`). The own wiring is each net's capacitance to the substrate. The budget adds the coupling to other nets, counted on both sides, and the coil ring's capacitance, half at each end:
+Output of `make quarter-extract quarter-wiring` on commit 7c39eef, whose drawing and extraction are unchanged since (`build/extract/vco_quarter.json` and `build/vco/quarter_wiring.toml`). The own wiring is each net's capacitance to the substrate. The budget adds the coupling to other nets, counted on both sides, and the coil ring's capacitance, half at each end:
 
 | Net | Own wiring (fF) | Budget (fF) | Resistance of note |
 |---|---|---|---|
