@@ -1,4 +1,4 @@
-* mc: VCO transient at vtune 1.65 V, one mismatch sample a run
+* mc: VCO transient of 4.5 ns at vtune 1.65 V, one mismatch sample a run
 .param vtune=1.65
 vvcc vcc 0 {vdd}
 vvt vtune 0 {vtune}
@@ -31,7 +31,7 @@ ikick3 0 xdut.base3 pulse(0 1m 15.0694p 0.5p 0.5p 1p 1)
 .control
 alterparam vtune = 1.65
 reset
-tran 0.05p 6n 5.3n 0.05p
+tran 0.05p 4.5n 3.8n 0.05p
 write osc_1.raw
 .endc
 .end

@@ -20,7 +20,9 @@ deck on earlier versions of the schematic (the sizer's output before commit
 them; rows 27 to 31 quote the outside reviewer's own runs. Rows 32 on come from
 drawing and extracting the quarter cell. Their failing cases were seen on the
 drawing in progress, with the kit's LVS deck, our extraction and the
-back-annotation runner, and the first drawing's netlists were not kept.
+back-annotation runner, and the first drawing's netlists were not kept. Rows
+39 on come from drawing and extracting the whole VCO, with the kit's decks, our
+extraction and the density check on the drawing in progress.
 
 .. list-table::
    :header-rows: 1
@@ -393,3 +395,70 @@ back-annotation runner, and the first drawing's netlists were not kept.
        with an error naming the net; the pin is drawn at the end of a longer
        wire.
      - ``make quarter-extract``.
+   * - 39
+     - medium
+     - The C2 plates of a pair meet through S on a Metal4 arm 1 um wide and
+       82 um long: 10 ohm in our extraction, in series with C2 in the pair's
+       differential loop. The loop's inductance (about 50 pH by its length)
+       is not extracted, because the extraction holds R and C only.
+     - Not fixed. The arms can widen to 1.9 um inside their bands; the
+       loop's inductance needs a model of its own.
+     - The extraction section of the VCO note.
+   * - 40
+     - low
+     - The kit's LVS deck joins TopMetal1 that touches an IND marker's edge
+       to the coil's core: the vcc strap of a feed coil, drawn along the
+       marker, shorted the coil's two feeds.
+     - The strap keeps 1 um off the marker.
+     - ``signoff run signoff/vco.toml``: lvs of ``vco``.
+   * - 41
+     - medium
+     - KLayout's resistor mesh had not finished after 20 minutes on the rings
+       and on a bias line, and stopped with an internal error on the S net
+       (a TopVia2 array under the star) and on the tail and gate nets.
+     - Nets that leave the square of the quarters are cut into squares; a
+       failing mesh is tried with each via array as one cut, then with a
+       looser angle, then cut into squares. The extraction's summary names
+       every net that fell back.
+     - ``tests/test_extract.py`` (the S net as a case); ``make
+       block-extract``.
+   * - 42
+     - low
+     - The kit's deck orders a coil's and a resistor's terminals by place, so
+       its comparison paired no device of the quarters turned by 90 and 270
+       degrees, and their bases came out named after the coil's LA text.
+     - Devices are paired by turning those of quarter 0 about S and by
+       unique size, and every coil takes the schematic's order.
+     - pex of ``vco`` in ``signoff run signoff/vco.toml``;
+       ``tests/test_extract.py``.
+   * - 43
+     - low
+     - Our extraction counted a poly resistor's heads twice: the poly from
+       the body's edge to the contacts, on top of the model's end
+       resistance (3.4 ohm at the quarter's 160 GHz node, 13.9 ohm in the
+       well feed).
+     - A resistor's head meets its net on its Metal1.
+     - ``make quarter-extract``.
+   * - 44
+     - high
+     - On the extracted VCO the banded HBTs run at 1.34 mA per emitter at tt,
+       2.8% under the band's low edge of 1.38 mA, against 1.50 mA on the
+       schematic. The tail's emitter net falls back to squares, which counts
+       the degeneration's 20 um head as a line (3.15 ohm in series with the
+       16.7 ohm degeneration) although a Metal2 strap covers it.
+     - Not fixed.
+     - ``make density``; ``vco:faults:half_cascode_density`` on pending.
+   * - 45
+     - medium
+     - A cascode with half its Nx carries 2.99 mA per emitter, inside the
+       band, whose upper edge is the model's 3.0 mA limit rather than an fT
+       edge. The density check cannot catch it.
+     - Not fixed.
+     - ``vco:faults`` on pending.
+   * - 46
+     - low
+     - Our extraction counts each feed coil's TopMetal2 outside its marker as
+       lead (68 um), so the 160 GHz node resonates lower than the sizer
+       planned.
+     - Not fixed.
+     - The extraction section of the VCO note.

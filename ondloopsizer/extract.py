@@ -11,6 +11,8 @@ from pathlib import Path
 import klayout.db as db
 import klayout.pex as pex
 import numpy as np
+from scipy import sparse
+import scipy.sparse.linalg
 
 from . import itf, kit
 from .layout import load, read_gds
@@ -44,6 +46,7 @@ TOUCH = 0.01             # um, reach of a contact to shapes that only touch it
 OPEN_SIEMENS = 1e-12
 MESH_MIN_B = 1.0         # shortest edge over circumradius of each triangle, 30 degrees at least
 MESH_RETRY_MIN_B = 0.5   # taken when KLayout's refinement fails at MESH_MIN_B
+HEAD_UM = 1.0            # reach from a resistor's body to the Metal1 of its heads
 
 
 class ExtractionError(RuntimeError):
@@ -85,6 +88,28 @@ def kit_schematic(source, target):
     return target
 
 
+def top_labels(gds, top, out):
+    """A copy of the layout whose metal labels are those of the top cell only.
+
+    The kit's deck takes every metal label of the flattened layout as a pin of the top circuit, so the labels of
+    placed cells (a quarter's base, x and tb) failed the comparison of the whole VCO. The coil's recognition texts stay.
+    """
+    layout, cell = read_gds(gds, top, ExtractionError)
+    kept = {load()[name] for name in ("ind_text", "text")}
+    for other in layout.each_cell():
+        if other.cell_index() == cell.cell_index():
+            continue
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            if (info.layer, info.datatype) in kept:
+                continue
+            texts = [shape for shape in other.shapes(index).each() if shape.is_text()]
+            for shape in texts:
+                other.shapes(index).erase(shape)
+    layout.write(str(out))
+    return Path(out)
+
+
 def run_kit_lvs(gds, schematic, top, folder, timeout=900):
     """Run the kit's KLayout LVS deck and return its database. The comparison verdict is signoff's, not ours."""
     folder = Path(folder)
@@ -94,8 +119,9 @@ def run_kit_lvs(gds, schematic, top, folder, timeout=900):
     if not Path(schematic).is_file():
         raise ExtractionError(f"no schematic at {schematic}")
     netlist = kit_schematic(schematic, folder / f"{top}.kit.spice")
-    command = [sys.executable, str(kit.lvs_deck()), f"--layout={Path(gds).resolve()}", f"--netlist={netlist.resolve()}",
-               f"--run_dir={folder.resolve()}", f"--topcell={top}"]
+    layout = top_labels(gds, top, folder / f"{top}.gds")
+    command = [sys.executable, str(kit.lvs_deck()), f"--layout={layout.resolve()}", f"--netlist={netlist.resolve()}",
+               f"--run_dir={folder.resolve()}", f"--topcell={top}", "--ignore_top_ports_mismatch"]
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
@@ -147,6 +173,136 @@ def cross_reference(database, circuit):
             if device_pair.first() is not None and device_pair.second() is not None and device_pair.status() in paired:
                 devices[device_pair.first().id()] = device_pair.second()
     return nets, devices
+
+
+def paired_by_turns(database, circuit, paired, paired_nets, instances=None):
+    """{device id: schematic device} for devices of turned copies of a cell that the comparison left unpaired.
+
+    The kit's deck orders a coil's terminals by place, so in the quarters turned by 90 and 270 degrees about the
+    origin the coil and its neighbours stay unpaired. A device there that is a paired device of instance n (a
+    schematic path such as XQ0.XCORE) turned by k quarter turns takes the same device of instance n + k.
+    """
+    schematic = {}
+    for pair in database.xref().each_circuit_pair() if database.xref() else []:
+        if pair.first() is not None and pair.first().name == circuit.name and pair.second() is not None:
+            schematic = {device.expanded_name().upper(): device for device in pair.second().each_device()}
+    places = {}
+    for device in circuit.each_device():
+        centre = footprint(database, device, 0).bbox().center()
+        places[device.id()] = (device, centre)
+    found, names = {}, {}
+    instances = {name.lower(): ports for name, ports in (instances or {}).items()}
+    taken = {other.expanded_name().upper() for other in paired.values()}
+    known = [(places[key][1], places[key][0], partner) for key, partner in paired.items() if key in places]
+    for key, (device, centre) in places.items():
+        if key in paired:
+            continue
+        for k in (1, 2, 3):
+            back = db.Trans(4 - k, False, 0, 0) * centre
+            for spot, other, partner in known:
+                match = re.fullmatch(r"(.*?)(\d+)\.(.*)", partner.expanded_name().upper())
+                if spot.distance(back) > 2 or other.device_class().name != device.device_class().name or not match:
+                    continue
+                prefix, number, rest = match.groups()
+                turned = (int(number) + k) % 4
+                target = schematic.get(f"{prefix}{turned}.{rest}")
+                if target is None or target.expanded_name().upper() in taken:
+                    continue
+                found[key] = target
+                taken.add(target.expanded_name().upper())
+                source, destination = f"{prefix}{number}".lower(), f"{prefix}{turned}".lower()
+                # A resistor's or a coil's terminals are ordered by place in the kit's deck, so only the HBTs and
+                # capacitors, whose terminals differ, pass their nets' names on.
+                kind = device.device_class().name.lower()
+                named = kind in NPN_CLASSES or kind in CAPACITOR_CLASSES
+                for definition in device.device_class().terminal_definitions() if named else []:
+                    net, model = device.net_for_terminal(definition.id()), other.net_for_terminal(definition.id())
+                    known_net = paired_nets.get(model.cluster_id) if model is not None else None
+                    if net is None or known_net is None or net.cluster_id in paired_nets:
+                        continue
+                    name = known_net.expanded_name().lower()
+                    if name.startswith(source + "."):
+                        names[net.cluster_id] = destination + name[len(source):]
+                    else:
+                        # The kit's reader drops the X of a subcircuit instance (XQ0 reads as Q0).
+                        start = instances.get(source, instances.get("x" + source, {}))
+                        end = instances.get(destination, instances.get("x" + destination, {}))
+                        port = next((port for port, wired in start.items() if wired == name), None)
+                        if port in end:
+                            names[net.cluster_id] = end[port]
+                break
+            if key in found:
+                break
+    return found, names
+
+
+def paired_by_sizes(database, circuit, paired):
+    """{device id: schematic device} for unpaired devices whose class and sizes only one unpaired schematic device
+    shares, such as a bias generator's diode-connected HBT beside a paired one of another size."""
+    schematic = []
+    for pair in database.xref().each_circuit_pair() if database.xref() else []:
+        if pair.first() is not None and pair.first().name == circuit.name and pair.second() is not None:
+            schematic = list(pair.second().each_device())
+    taken = {other.expanded_name().upper() for other in paired.values()}
+
+    def key(device):
+        # The deck's HBT has we and le the other way round from the schematic's, so they are left out.
+        definitions = [definition.name for definition in device.device_class().parameter_definitions()
+                       if definition.name.lower() not in ("we", "le")]
+        return device.device_class().name.lower(), tuple(round(device.parameter(name), 9) for name in definitions)
+
+    free = defaultdict(list)
+    for device in schematic:
+        if device.expanded_name().upper() not in taken:
+            free[key(device)].append(device)
+    waiting = defaultdict(list)
+    for device in circuit.each_device():
+        if device.id() not in paired:
+            waiting[key(device)].append(device)
+    return {devices[0].id(): free[size][0] for size, devices in waiting.items()
+            if len(devices) == 1 and len(free.get(size, [])) == 1}
+
+
+def top_coils(schematic, top):
+    """[(instance path, [its nets in the top cell])] of the inductor2 instances of a schematic's top cell and of
+    the subcircuits that it places."""
+    if schematic is None or not Path(schematic).is_file():
+        return []
+    text = Path(schematic).read_text()
+
+    def coils(cell):
+        body = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+        found = []
+        for line in (body.group(1).splitlines() if body else []):
+            words = [word for word in line.split() if "=" not in word]
+            if len(words) > 3 and words[0][0] in "xXlL" and words[-1].lower() == "inductor2":
+                found.append((words[0].lower(), [word.lower() for word in words[1:-1]]))
+        return found
+
+    found = coils(top)
+    cells = {match.group(1).lower(): match.group(1) for match in re.finditer(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+    for instance, ports in instance_ports(schematic, top).items():
+        line = re.search(rf"^{re.escape(instance)}\s.*?(\S+)\s*$", text, re.M | re.I)
+        cell = cells.get(line.group(1).lower()) if line else None
+        for name, nets in coils(cell) if cell else []:
+            found.append((f"{instance}.{name}", [ports.get(net, f"{instance}.{net}") for net in nets]))
+    return found
+
+
+def instance_ports(schematic, top):
+    """{instance: {port of its subcircuit: net}} of the subcircuit instances of the top cell of a schematic."""
+    if schematic is None or not Path(schematic).is_file():
+        return {}
+    text = Path(schematic).read_text()
+    ports = {match.group(1).lower(): match.group(2).lower().split()
+             for match in re.finditer(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.M | re.I)}
+    body = re.search(rf"^\.subckt\s+{re.escape(top)}\s.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    found = {}
+    for line in (body.group(1).splitlines() if body else []):
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 2 and words[0][0] in "xX" and words[-1].lower() in ports:
+            found[words[0].lower()] = dict(zip(ports[words[-1].lower()], [word.lower() for word in words[1:-1]]))
+    return found
 
 
 # GEOMETRY
@@ -341,7 +497,7 @@ def facing_edges(first, second, reach):
 
 # RESISTANCE
 
-def resistor_tech(stack, min_b=MESH_MIN_B):
+def resistor_tech(stack, min_b=MESH_MIN_B, squares=False):
     ids = {name: n for n, name in enumerate([*CONDUCTORS, *VIAS])}
     tech = pex.RExtractorTech()
     for name, itf_name in CONDUCTORS.items():
@@ -349,7 +505,8 @@ def resistor_tech(stack, min_b=MESH_MIN_B):
         conductor.layer, conductor.resistance = ids[name], stack.sheet_resistance(itf_name)
         # Square counting gives 0 ohm for a piece that is no longer than it is wide, such as a short wide feed.
         # The plain mesh of a wide plate gave a 3 um feed a tenth of its resistance, so its angles are bounded.
-        conductor.algorithm = pex.RExtractorTechConductor.Tesselation
+        conductor.algorithm = pex.RExtractorTechConductor.SquareCounting if squares \
+            else pex.RExtractorTechConductor.Tesselation
         conductor.triangulation_min_b = min_b
         tech.add_conductor(conductor)
     for name, (lower, upper, itf_name) in VIAS.items():
@@ -359,6 +516,39 @@ def resistor_tech(stack, min_b=MESH_MIN_B):
         cut.resistance = via.rpv * via.area  # ohm um2
         tech.add_via(cut)
     return tech, ids
+
+
+def lumped(cuts, dbu, reach_um=0.6):
+    """Each array of via cuts as one square cut of the array's total area, centred on the array."""
+    reach = round(reach_um / dbu)
+    grid = round(0.005 / dbu)
+    found = db.Region()
+    for cluster in cuts.sized(reach).merged().each():
+        area = (cuts & db.Region(cluster)).area()
+        side = max(grid, int(math.sqrt(area) / grid) * grid)
+        middle = cluster.bbox().center()
+        found.insert(db.Box(middle.x - side // 2, middle.y - side // 2, middle.x - side // 2 + side,
+                            middle.y - side // 2 + side))
+    return found
+
+
+def r_network(geometry, ports, attempts, dbu):
+    """(KLayout's resistor network of a net, the attempt that gave it).
+
+    attempts holds (tech, lumped) pairs, tried in order. KLayout's mesh refinement stops with an internal error on
+    some shapes, such as a via array on a plate under a star of TopMetal2, where the array taken as one cut of the
+    same area passes. Every attempt gets regions built afresh from the net's polygons, because the net's own
+    regions failed where copies built from their polygons did not. The last failure is raised.
+    """
+    failure = None
+    for attempt, (tech, lump) in enumerate(attempts):
+        shaped = {layer: lumped(region, dbu) if lump and layer >= len(CONDUCTORS) else db.Region(list(region.each()))
+                  for layer, region in geometry.items()}
+        try:
+            return pex.RNetExtractor(dbu).extract(tech, shaped, {}, ports), attempt
+        except RuntimeError as error:
+            failure = error
+    raise failure
 
 
 def union_find(count):
@@ -389,7 +579,7 @@ def reduce_network(edges, named, net):
         raise ExtractionError(f"the R extraction left {net} in pieces")
     keep = [i for i in range(len(keys)) if find(i) in roots]
     position = {i: n for n, i in enumerate(keep)}
-    matrix = np.zeros((len(keep), len(keep)))
+    rows, columns, values = [], [], []
     for a, b, ohms in edges:
         i, j = position.get(index[a]), position.get(index[b])
         if i is None or i == j:
@@ -397,14 +587,16 @@ def reduce_network(edges, named, net):
         # A tesselated sheet can give a negative resistor where a triangle is obtuse, so only zero is refused.
         if ohms == 0:
             raise ExtractionError(f"the R extraction of {net} gave a resistor of 0 ohm")
-        matrix[[i, j], [i, j]] += 1 / ohms
-        matrix[i, j] -= 1 / ohms
-        matrix[j, i] -= 1 / ohms
+        rows += [i, j, i, j]
+        columns += [i, j, j, i]
+        values += [1 / ohms, 1 / ohms, -1 / ohms, -1 / ohms]
+    # The mesh of a ring or a long rail has thousands of inner nodes, so the inner nodes are eliminated sparsely.
+    matrix = sparse.csc_matrix((values, (rows, columns)), shape=(len(keep), len(keep)))
     ports = len(named)
-    reduced = matrix[:ports, :ports]
+    reduced = matrix[:ports, :ports].toarray()
     if len(keep) > ports:
-        inner = matrix[ports:, ports:]
-        reduced = reduced - matrix[:ports, ports:] @ np.linalg.solve(inner, matrix[ports:, :ports])
+        inner = sparse.linalg.splu(matrix[ports:, ports:].tocsc())
+        reduced = reduced - matrix[:ports, ports:] @ inner.solve(matrix[ports:, :ports].toarray())
 
     groups = [[key] for key in named]
     while True:
@@ -471,7 +663,7 @@ def written(device):
         parameters = {"w": f"{number(value('w'))}u", "l": f"{number(value('l'))}u"}
         if value("b") > 0:
             parameters.update(b=number(value("b")), ps=f"{number(value('ps'))}u")
-        terminals = {f"{kind}_1": ("gatpoly", "metal1"), f"{kind}_2": ("gatpoly", "metal1"), f"{kind}_sub": None}
+        terminals = {f"{kind}_1": ("metal1", "gatpoly"), f"{kind}_2": ("metal1", "gatpoly"), f"{kind}_sub": None}
         return RESISTOR_CLASSES[kind], terminals, {**parameters, **multiplier}
     if kind in INDUCTOR_CLASSES:
         parameters = {"w": f"{number(value('w'))}u", "s": f"{number(value('s'))}u", "d": f"{number(value('d'))}u",
@@ -562,10 +754,13 @@ def net_name(net, ports):
     return plain(words[0] if words else "") or f"n{net.cluster_id}"
 
 
-def extract(database_path, gds, top, ports, stack=None, schematic=None):
+def extract(database_path, gds, top, ports, stack=None, schematic=None, meshed=None):
     """Our extraction: the kit's devices and nets, with wire resistance, and area, fringe and coupling capacitance
     from the ITF stack. Metal over lower metal couples by its area to that metal instead of the substrate, except
-    in device footprints. With the schematic, names that the kit's reader put in upper case get their own case back."""
+    in device footprints. With the schematic, names that the kit's reader put in upper case get their own case back.
+
+    With meshed, a box (x0, y0, x1, y1) in um, only the nets that lie wholly inside it get the meshed resistance;
+    the others are cut into squares, which counts a short wide piece as 0 ohm."""
     stack = stack or itf.kit_stack()
     database = read_database(database_path)
     dbu = database.internal_layout().dbu
@@ -576,14 +771,18 @@ def extract(database_path, gds, top, ports, stack=None, schematic=None):
     regions, labels = gds_regions(gds, top, dbu)
     layers = matched_layers(database, regions, circuit)
     paired_nets, paired_devices = cross_reference(database, circuit)
+    turned, turned_names = paired_by_turns(database, circuit, paired_devices, paired_nets, instance_ports(schematic, top))
+    paired_devices.update(turned)
+    paired_devices.update(paired_by_sizes(database, circuit, paired_devices))
     nets = {net.cluster_id: net for net in circuit.each_net()}
 
     # NAMES
     names, taken = {}, set()
     lowered = {port.lower(): port for port in ports}
     for cluster, net in nets.items():
-        if cluster in paired_nets:
-            name = paired_nets[cluster].expanded_name().lower()
+        labelled_port = net_name(net, ports) in ports
+        if cluster in paired_nets or (cluster in turned_names and not labelled_port):
+            name = paired_nets[cluster].expanded_name().lower() if cluster in paired_nets else turned_names[cluster]
             name = lowered.get(name, spelt.get(name, name))
         else:
             name = net_name(net, ports)
@@ -624,6 +823,8 @@ def extract(database_path, gds, top, ports, stack=None, schematic=None):
 
     # DEVICES
     coils = []
+    schematic_coils = [(name, ports[0], ports[1]) for name, ports in top_coils(schematic, top)]
+    named_coils = {label.lower() for label in (partner.expanded_name() for partner in paired_devices.values())}
     owned = db.Region()  # device footprints, where metal keeps its area to the substrate
     for device in circuit.each_device():
         kind = device.device_class().name.lower()
@@ -644,6 +845,21 @@ def extract(database_path, gds, top, ports, stack=None, schematic=None):
             raise ExtractionError(f"{label} has an open terminal")
         if partner is not None:
             order = oriented(order, connected, partner, names, kind)
+        if kind in INDUCTOR_CLASSES:
+            # The kit's deck orders a coil's terminals by place, so every coil takes the order of the schematic
+            # coil between the same two nets, and an unpaired one its name too.
+            ends = [names[connected[terminal].cluster_id].lower() for terminal in order[:2]]
+            for instance, first, second in schematic_coils:
+                if sorted(ends) != sorted((first, second)):
+                    continue
+                if partner is None and instance in named_coils:
+                    continue
+                if partner is None:
+                    named_coils.add(instance)
+                    label = instance
+                if ends != [first, second]:
+                    order = [order[1], order[0], *order[2:]]
+                break
 
         nodes = []
         area = footprint(database, device, halo) if kind not in INDUCTOR_CLASSES else None
@@ -661,6 +877,10 @@ def extract(database_path, gds, top, ports, stack=None, schematic=None):
                 choices = [*wanted[terminal], *(layer for layer in CONDUCTORS if layer not in wanted[terminal])]
                 for layer in choices:
                     contact = shapes(net, layer) & area
+                    if contact.is_empty() and kind in RESISTOR_CLASSES and layer == "metal1":
+                        # A resistor's footprint is its body. Its heads' Metal1 lies just beyond it, and the model
+                        # holds the heads' resistance, so the head meets its net there and not in the poly.
+                        contact = shapes(net, layer) & area.sized(round(HEAD_UM / dbu))
                     if not contact.is_empty():
                         terminals[net.cluster_id].append((node, layer, contact))
                         break
@@ -704,6 +924,8 @@ def extract(database_path, gds, top, ports, stack=None, schematic=None):
     order = rising(stack, [layer for layer in CONDUCTORS if layer in layers])
     tech, ids = resistor_tech(stack)
     coarse, _ = resistor_tech(stack, MESH_RETRY_MIN_B)
+    squares, _ = resistor_tech(stack, squares=True)
+    mesh_box = None if meshed is None else db.Box(*(round(value / dbu) for value in meshed))
     rename, labelled = {}, set()
     places = {}  # net: [(node, [(x, y)])]
     overlaps = []  # (upper net, lower net, farads, (x, y))
@@ -744,7 +966,7 @@ def extract(database_path, gds, top, ports, stack=None, schematic=None):
         grounded[name] = grounded.get(name, 0.0) + farads * 1e15
 
         words = {word.lower() for word in re.split(r"[,|]", net.expanded_name()) if word} | {name.lower()}
-        contacts = list(terminals[cluster])
+        contacts = []
         for layer_name, text, x, y in labels:
             conductor = next((layer for layer, text_layer in LABELS.items() if text_layer == layer_name), None)
             if conductor in layers and text.lower() in words:
@@ -752,35 +974,54 @@ def extract(database_path, gds, top, ports, stack=None, schematic=None):
                 if not any(polygon.inside(db.Point(x, y)) for polygon in metal.each()):
                     continue
                 contacts.append((name, conductor, label_port(regions, conductor, x, y, metal, stack, dbu)))
-        polygon_ports, port_nodes = defaultdict(list), []
+        contacts += terminals[cluster]
+        # Terminals whose contacts overlap (a diode-connected HBT's base and collector, a label on a resistor's
+        # head) are one node: KLayout's extractor did not return on a net with two equal port polygons.
+        polygon_ports, port_nodes, aliases = defaultdict(list), [], {}
         for node, layer, contact in contacts:
             for polygon in contact.each():
+                owner = next((other for _, level, index, other, _ in port_nodes
+                              if level == ids[layer] and polygon.bbox().overlaps(polygon_ports[level][index].bbox())
+                              and not (db.Region(polygon) & db.Region(polygon_ports[level][index])).is_empty()), None)
+                if owner is not None:
+                    if owner != node:
+                        aliases.setdefault(node, owner)
+                    continue
                 polygon_ports[ids[layer]].append(polygon)
                 port_nodes.append(("polygon", ids[layer], len(polygon_ports[ids[layer]]) - 1, node,
                                    centre(polygon.bbox())))
         named = list(dict.fromkeys(node for *_, node, _ in port_nodes))
+        aliases = {node: first for node, first in aliases.items() if node not in named}
         if name in named:
             labelled.add(name)
 
         if len(named) > 1:
-            # KLayout's mesh refinement stops with an internal error on some shapes; a looser angle bound is tried
-            # once, and a second failure stops the extraction.
+            # The mesh did not finish in 20 minutes on a ring with a plate on it and on a bias line, so the nets
+            # that leave the meshed box are cut into squares.
+            extent = db.Box()
+            for region in geometry.values():
+                extent += region.bbox()
+            wide = mesh_box is not None and (mesh_box & extent) != extent
+            attempts = [(squares, False)] if wide else [(tech, False), (tech, True), (coarse, True), (squares, False)]
             try:
-                network = pex.RNetExtractor(dbu).extract(tech, geometry, {}, dict(polygon_ports))
-            except RuntimeError:
-                try:
-                    network = pex.RNetExtractor(dbu).extract(coarse, geometry, {}, dict(polygon_ports))
-                except RuntimeError as error:
-                    raise ExtractionError(f"the R extraction of {name} failed: {error}") from None
-                result.summary.setdefault("coarse_mesh", []).append(name)
+                network, attempt = r_network(geometry, dict(polygon_ports), attempts, dbu)
+            except RuntimeError as error:
+                raise ExtractionError(f"the R extraction of {name} failed: {error}") from None
+            if wide:
+                result.summary.setdefault("squares", []).append(name)
+            elif attempt == len(attempts) - 1:
+                result.summary.setdefault("squares_after_mesh_failed", []).append(name)
+            elif attempt:
+                result.summary.setdefault("lumped_vias", []).append(name)
+
+            owners = {(layer, index): node for _, layer, index, node, _ in port_nodes}
 
             def key_of(rnode):
                 if rnode.type() != pex.RNode.PolygonPort:
                     return ("inner", rnode.object_id())
-                for _, layer, index, node, _ in port_nodes:
-                    if (layer, index) == (rnode.layer(), rnode.port_index()):
-                        return node
-                raise ExtractionError(f"the R extraction of {name} gave a node with no port")
+                if (rnode.layer(), rnode.port_index()) not in owners:
+                    raise ExtractionError(f"the R extraction of {name} gave a node with no port")
+                return owners[(rnode.layer(), rnode.port_index())]
 
             edges = [(key_of(element.a()), key_of(element.b()), element.resistance()) for element in network.each_element()]
             groups, resistors = reduce_network(edges, named, name)
@@ -791,6 +1032,8 @@ def extract(database_path, gds, top, ports, stack=None, schematic=None):
         for group, title in zip(groups, titles):
             for node in group:
                 rename[node] = title
+        for node, first in aliases.items():
+            rename[node] = rename[first]
         for node in floating[cluster]:
             rename[node] = name
         result.resistors += [(titles[i], titles[j], ohms) for i, j, ohms in resistors]
@@ -865,12 +1108,15 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="the extracted netlist to write")
     parser.add_argument("--work", help="folder for the kit's LVS run")
     parser.add_argument("--database", help="an LVS database of the kit's deck to read instead of running it")
+    parser.add_argument("--meshed", nargs=4, type=float, metavar=("X0", "Y0", "X1", "Y1"),
+                        help="mesh only the nets inside this box (um); cut the others into squares")
     arguments = parser.parse_args(argv)
     if arguments.database is None and (arguments.schematic is None or arguments.work is None):
         parser.error("--schematic and --work are needed unless --database is given")
     try:
         database = arguments.database or run_kit_lvs(arguments.gds, arguments.schematic, arguments.top, arguments.work)
-        result = extract(database, arguments.gds, arguments.top, arguments.ports.split(), schematic=arguments.schematic)
+        result = extract(database, arguments.gds, arguments.top, arguments.ports.split(), schematic=arguments.schematic,
+                         meshed=arguments.meshed)
     except (ExtractionError, itf.ItfError, kit.KitError) as error:
         print(f"extraction failed: {error}", file=sys.stderr)
         return 2

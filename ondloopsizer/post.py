@@ -198,6 +198,12 @@ def voltage(vectors, node, samples):
     return np.zeros(samples) if node == "0" else vectors[node_vector(node)]
 
 
+def in_quarter(device):
+    """True for a device of the quarter cell, in the schematic or flattened by an extraction (xdut.xq0.xcore)."""
+    inner = device.path.lower().split(".")[1:-1]
+    return device.cell == QUARTER or (len(inner) == 1 and re.fullmatch(r"x?q\d+", inner[0]) is not None)
+
+
 def device_peaks(devices, vectors, samples):
     """Largest Vce of every npn13G2, largest Vbc of the core HBTs, least Vce of the tail HBTs and
     largest gate voltage to any other terminal of the thin-oxide devices, over the whole record."""
@@ -205,8 +211,8 @@ def device_peaks(devices, vectors, samples):
         return voltage(vectors, device.nodes[a], samples) - voltage(vectors, device.nodes[b], samples)
 
     hbts = [device for device in devices if device.model == HBT]
-    cores = [device for device in hbts if device.cell == QUARTER and role(device.name) == CORE]
-    tails = [device for device in hbts if device.cell == QUARTER and role(device.name) == TAIL]
+    cores = [device for device in hbts if in_quarter(device) and role(device.name) == CORE]
+    tails = [device for device in hbts if in_quarter(device) and role(device.name) == TAIL]
     thin = [device for device in devices if device.model in THIN_OXIDE]
     for group, what in ((hbts, "npn13G2"), (cores, f"core npn13G2 ({CORE} in {QUARTER})"),
                         (tails, f"tail npn13G2 ({TAIL} in {QUARTER})"), (thin, "sg13_lv device")):

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import gdstk
 import pytest
@@ -8,6 +9,8 @@ from ondloopsizer.layout import coil, coilrules
 STEP = 0.005
 SHAPE = coil.CoilShape(w=3, s=2, d=20)
 WIDE = coil.CoilShape(w=3, s=2, d=24)
+FEED = coil.CoilShape(w=4, s=2, d=32)
+VCO = Path(__file__).parent / "cases" / "coilrules_vco.spice"
 HALF = SHAPE.outer / 2
 BOTTOM = -HALF - SHAPE.lead_in
 
@@ -295,16 +298,26 @@ def test_four_coils_about_a_centre_are_congruent(tmp_path):
 def test_coil_of_other_d_is_not_congruent(tmp_path, order):
     gds = draw(tmp_path / "pair.gds", [(order[0], (40, 0), 0), (order[1], about((40, 0), 1), 1)])
     assert not coilrules.congruent_by_rotation(gds)
-    code, lines = run(tmp_path, gds, netlist(tmp_path / "top.spice", SHAPE, WIDE), "--congruent")
+    code, lines = run(tmp_path, gds, netlist(tmp_path / "top.spice", SHAPE, SHAPE), "--congruent")
     assert code == 1
-    assert lines[-2].endswith("FAIL") and lines[-1] == "FAIL"
+    failed = [line for line in lines if line.startswith("congruence") and line.endswith("FAIL")]
+    wide_at = "(40, -1)" if order[0] == WIDE else "(1, 40)"
+    assert len(failed) == 1 and failed[0].startswith(f"congruence at {wide_at} um"), lines
+    assert lines[-1] == "FAIL"
+
+
+def test_coils_of_unequal_devices_are_not_compared(tmp_path):
+    gds = draw(tmp_path / "pair.gds", [(SHAPE, (40, 0), 0), (WIDE, about((40, 0), 1), 1)])
+    code, lines = run(tmp_path, gds, netlist(tmp_path / "top.spice", SHAPE, WIDE), "--congruent")
+    assert code == 0, lines
+    assert len([line for line in lines if line.startswith("congruence")]) == 2
 
 
 def test_congruence_in_the_report(tmp_path):
     gds = draw(tmp_path / "pair.gds", [(SHAPE, (40, 0), 0), (SHAPE, about((40, 0), 1), 1)])
     code, lines = run(tmp_path, gds, netlist(tmp_path / "top.spice", SHAPE, SHAPE), "--centre", "0", "0")
     assert code == 0, lines
-    assert "first coil turned by 90 about (0, 0) um  pass" in "\n".join(lines)
+    assert "congruence at (1, 40) um  L2  coil at (40, -1) um turned by 90 about (0, 0) um  pass" in lines
     assert run(tmp_path, gds, tmp_path / "top.spice", "--centre", "1", "0")[0] == 1
 
 
@@ -313,3 +326,126 @@ def test_congruence_without_marker_cannot_run(tmp_path):
     cell.add(gdstk.Polygon(coil.ring(SHAPE), layer=134, datatype=0))
     with pytest.raises(coilrules.CoilRulesError):
         coilrules.congruent_by_rotation(coil.write(cell, tmp_path / "bare.gds"))
+
+
+# WHOLE VCO
+
+TANK_AT = (40, 0)  # the tank coil's centre in the quarter, on the quarter's axis, feeds towards S
+FEED_AT = (0, 110)
+ABOUT_S = ("--top", "vco", "--congruent", "--centre", "0", "0")
+
+
+def draw_vco(path, quarters=(0, 1, 2, 3), odd=None, feeds=(FEED, FEED), marker=True):
+    """The quarter cell placed about S = (0, 0) at every turn in quarters, and two feed coils in the top.
+
+    odd: (turn, how) of the one quarter placed otherwise, "shifted" by a grid step, "mirrored", "swapped" in its
+    LA and LB texts, or with a "pin" box one grid step taller.
+    """
+    library = gdstk.Library("vco", unit=1e-6, precision=1e-9)
+    coils = {how: coil.tank_coil(SHAPE, name=f"tank_{how}") for how in ("plain", "swapped", "pin")}
+    for label in coils["swapped"].labels:
+        if label.text in ("LA", "LB"):
+            label.text = "LB" if label.text == "LA" else "LA"
+    (_, left), _ = coil.feeds(SHAPE)
+    pin_top = -SHAPE.outer / 2 - SHAPE.lead_in + SHAPE.pin
+    coils["pin"].add(gdstk.rectangle((left, pin_top), (left + SHAPE.w, pin_top + STEP), layer=27, datatype=2))
+    cells = {how: gdstk.Cell(f"quarter_{how}").add(gdstk.Reference(inner, TANK_AT, rotation=-math.pi / 2))
+             for how, inner in coils.items()}
+    top = gdstk.Cell("vco")
+    for turn in quarters:
+        how = odd[1] if odd and odd[0] == turn else None
+        top.add(gdstk.Reference(cells.get(how, cells["plain"]), (STEP, 0) if how == "shifted" else (0, 0),
+                                rotation=turn * math.pi / 2, x_reflection=how == "mirrored"))
+    feed_cells = {}
+    for shape, turn in zip(feeds, (0, 2)):
+        if shape not in feed_cells:
+            feed_cells[shape] = coil.tank_coil(shape, name=f"feed_d{shape.d:g}".replace(".", "p"))
+        top.add(gdstk.Reference(feed_cells[shape], about(FEED_AT, turn), rotation=turn * math.pi / 2))
+    library.add(*top.dependencies(True), top)
+    if not marker:
+        for cell in library.cells:
+            cell.filter([(27, 0)])
+    library.write_gds(str(path))
+    return path
+
+
+def place(point):
+    return "({:g}, {:g}) um".format(*(value + 0.0 for value in point))
+
+
+def tank_line(lines):
+    found, = [line for line in lines if line.startswith("tank coils")]
+    return found
+
+
+@pytest.mark.parametrize("options", [ABOUT_S, ("--congruent",)], ids=["about_s", "any_centre"])
+def test_vco_coils_pass(tmp_path, options):
+    code, lines = run(tmp_path, draw_vco(tmp_path / "vco.gds"), VCO, *options)
+    assert code == 0, lines
+    markers = [line for line in lines if line.startswith("marker")]
+    assert len(markers) == 6 and all(line.endswith("pass") for line in markers)
+    assert sum(".xcoil" in line for line in markers) == 4 and sum("xl160" in line for line in markers) == 2
+    assert len([line for line in lines if line.startswith("congruence")]) == 6
+    about_s = " about (0, 0) um" if "--centre" in options else ""
+    assert tank_line(lines) == f"tank coils w=3 s=2 d=20 at turns 0, 90, 180, 270{about_s}  pass"
+    assert lines[-1] == "PASS"
+
+
+@pytest.mark.parametrize("turn", [0, 1, 2, 3])
+@pytest.mark.parametrize("how", ["shifted", "mirrored", "swapped", "pin"])
+def test_one_odd_tank_coil_fails_on_its_own_line(tmp_path, how, turn):
+    gds = draw_vco(tmp_path / "vco.gds", odd=(turn, how))
+    code, lines = run(tmp_path, gds, VCO, *ABOUT_S)
+    assert code == 1
+    assert all(line.endswith("pass") for line in lines if line.startswith("marker"))
+    x, y = about((TANK_AT[0] - 1, TANK_AT[1]), turn)
+    odd_place = place((x + STEP, y) if how == "shifted" else (x, y))
+    failed = [line for line in lines if line.startswith("congruence") and line.endswith("FAIL")]
+    assert len(failed) == 1 and failed[0].startswith(f"congruence at {odd_place}  xq"), lines
+    assert "1 at no turn of the others" in tank_line(lines) and tank_line(lines).endswith("FAIL")
+    assert lines[-1] == "FAIL"
+
+
+def test_shift_is_not_seen_without_a_centre(tmp_path):
+    gds = draw_vco(tmp_path / "vco.gds", odd=(1, "shifted"))
+    assert run(tmp_path, gds, VCO, "--congruent")[0] == 0
+
+
+@pytest.mark.parametrize("missing", [0, 3])
+def test_three_tank_coils_fail(tmp_path, missing):
+    gds = draw_vco(tmp_path / "vco.gds", quarters=[q for q in range(4) if q != missing])
+    code, lines = run(tmp_path, gds, VCO, *ABOUT_S)
+    assert code == 1
+    assert "device xq3.xcoil (w=3 s=2 d=20 nr_r=1)  FAIL no marker" in lines
+    assert "3 coils where exactly 4 are required" in tank_line(lines) and tank_line(lines).endswith("FAIL")
+
+
+@pytest.mark.parametrize("wrong", [0, 2], ids=["upper_feed", "lower_feed"])
+def test_feed_coil_of_other_d_fails(tmp_path, wrong):
+    other = coil.CoilShape(w=FEED.w, s=FEED.s, d=FEED.d + 2 * STEP)
+    feeds = (other, FEED) if wrong == 0 else (FEED, other)
+    code, lines = run(tmp_path, draw_vco(tmp_path / "vco.gds", feeds=feeds), VCO, *ABOUT_S)
+    assert code == 1
+    for turn in (0, 2):
+        at = place(about((0, FEED_AT[1] - 1), turn))
+        for kind in ("marker", "congruence"):
+            line, = [line for line in lines if line.startswith(f"{kind} at {at}")]
+            assert "xl160" in line and line.endswith("pass") != (turn == wrong), line
+    assert tank_line(lines).endswith("pass")
+    assert lines[-1] == "FAIL"
+
+
+@pytest.mark.parametrize("fault, reason", [("missing_gds", "no GDS at"), ("no_marker", "has no IND marker in vco"),
+                                           ("bad_value", "is not a SPICE number"), ("no_ends", "has no .ends")])
+def test_vco_inputs_that_cannot_be_checked(tmp_path, fault, reason):
+    gds = draw_vco(tmp_path / "vco.gds", marker=fault != "no_marker")
+    schematic = VCO
+    if fault == "missing_gds":
+        gds = tmp_path / "absent.gds"
+    elif fault in ("bad_value", "no_ends"):
+        schematic = tmp_path / "garbled.spice"
+        garbled = {"bad_value": ("d=32u", "d=3?2u"), "no_ends": (".ends vco", "")}[fault]
+        schematic.write_text(VCO.read_text().replace(*garbled))
+    code, lines = run(tmp_path, gds, schematic, *ABOUT_S)
+    assert code == 2
+    assert lines[0].startswith("cannot check") and reason in lines[0] and lines[-1] == "FAIL"

@@ -816,3 +816,81 @@ def test_layer_missing_from_the_stack_fails():
 def test_layers_rise_by_their_height(order):
     names = ["topmetal2", "gatpoly", "metal5", "metal1"][::order]
     assert extract.rising(itf.kit_stack(), names) == ["gatpoly", "metal1", "metal5", "topmetal2"]
+
+
+# VIA ARRAYS AND THE MESH FALLBACK
+
+def test_a_via_array_is_lumped_into_one_cut_of_its_area():
+    cuts = db.Region()
+    for i in range(3):
+        for j in range(3):
+            cuts.insert(db.Box(i * 1960, j * 1960, i * 1960 + 900, j * 1960 + 900))
+    cuts.insert(db.Box(20000, 0, 20190, 190))
+    found = sorted(extract.lumped(cuts, 0.001).each(), key=lambda polygon: polygon.bbox().left)
+    assert len(found) == 2
+    big, small = found
+    assert big.area() == pytest.approx(9 * 900 * 900, rel=0.01)
+    assert big.bbox().center() == db.Point(2410, 2410)
+    assert small.area() == pytest.approx(190 * 190, rel=0.06)
+
+
+def test_the_star_net_that_stops_the_mesh_is_extracted_by_the_fallback():
+    case = json.loads((Path(__file__).parent / "cases" / "extract_star_net.json").read_text())
+    geometry = {int(k): db.Region([db.Polygon.from_s(p) for p in v]) for k, v in case["geometry"].items()}
+    ports = {int(k): [db.Polygon.from_s(p) for p in v] for k, v in case["ports"].items()}
+    tech, _ = extract.resistor_tech(itf.kit_stack())
+    coarse, _ = extract.resistor_tech(itf.kit_stack(), extract.MESH_RETRY_MIN_B)
+    network, attempt = extract.r_network(geometry, ports, [(tech, False), (tech, True), (coarse, True)], case["dbu"])
+    touched = {(node.layer(), node.port_index()) for element in network.each_element()
+               for node in (element.a(), element.b()) if node.type() == extract.pex.RNode.PolygonPort}
+    assert touched == {(layer, index) for layer, found in ports.items() for index in range(len(found))}
+    assert attempt in (0, 1, 2)
+
+
+def test_a_net_that_no_attempt_can_mesh_fails(monkeypatch):
+    class Broken:
+        def __init__(self, dbu):
+            pass
+
+        def extract(self, *arguments):
+            raise RuntimeError("mesh")
+
+    monkeypatch.setattr(extract.pex, "RNetExtractor", Broken)
+    with pytest.raises(RuntimeError):
+        extract.r_network({1: db.Region(db.Box(0, 0, 100, 100))}, {}, [(None, False), (None, True)], 0.001)
+
+
+# WHOLE CELLS
+
+def test_instance_ports_map_each_quarter_port_to_its_net(tmp_path):
+    schematic = tmp_path / "top.spice"
+    schematic.write_text(".subckt leaf a b\nr1 a b 1k\n.ends leaf\n\n.subckt top p q\nx0 p mid leaf\nx1 mid q leaf\n"
+                         "r9 p q 2k\n.ends top\n")
+    assert extract.instance_ports(schematic, "top") == {"x0": {"a": "p", "b": "mid"}, "x1": {"a": "mid", "b": "q"}}
+    assert extract.instance_ports(tmp_path / "missing.spice", "top") == {}
+
+
+def test_the_kit_deck_sees_the_top_cell_labels_only(tmp_path):
+    layers = load()
+    leaf = gdstk.Cell("leaf")
+    leaf.add(gdstk.rectangle((0, 0), (1, 1), *layers["metal1"]))
+    leaf.add(gdstk.Label("inner", (0.5, 0.5), layer=layers["metal1_text"][0], texttype=layers["metal1_text"][1]))
+    leaf.add(gdstk.Label("LA", (0.5, 0.5), layer=layers["ind_text"][0], texttype=layers["ind_text"][1]))
+    top = gdstk.Cell("top")
+    top.add(gdstk.Reference(leaf))
+    top.add(gdstk.Label("outer", (0.5, 0.5), layer=layers["metal1_text"][0], texttype=layers["metal1_text"][1]))
+    library = gdstk.Library()
+    library.add(leaf, top)
+    library.write_gds(str(tmp_path / "in.gds"))
+    copy = gdstk.read_gds(str(extract.top_labels(tmp_path / "in.gds", "top", tmp_path / "out.gds")))
+    texts = {cell.name: sorted(label.text for label in cell.labels) for cell in copy.cells}
+    assert texts == {"leaf": ["LA"], "top": ["outer"]}
+
+
+def test_top_coils_follow_their_instances_to_the_top_nets(tmp_path):
+    schematic = tmp_path / "top.spice"
+    schematic.write_text(".subckt arm s base gnd\nxcoil s base gnd inductor2 w=4u s=2u d=20u nr_r=1\n.ends arm\n\n"
+                         ".subckt top a b c gnd\nx0 b0 a gnd arm\nx1 b1 a gnd arm\nxl c a gnd inductor2 w=4u s=2u d=30u nr_r=1\n"
+                         ".ends top\n")
+    found = dict(extract.top_coils(schematic, "top"))
+    assert found == {"xl": ["c", "a", "gnd"], "x0.xcoil": ["b0", "a", "gnd"], "x1.xcoil": ["b1", "a", "gnd"]}

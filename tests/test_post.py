@@ -265,3 +265,13 @@ def test_tune_with_one_raw_missing_fails(tmp_path, waveforms, keep):
                                             ("xcorex", "xcorex"), ("xcore_a", "xcore_a"), ("xcasc", "xcasc")])
 def test_parallel_parts_keep_their_role(name, expected):
     assert post.role(name) == expected
+
+
+def test_an_extracted_vco_finds_its_quarters_devices_by_their_paths():
+    flat = ".subckt vco out0 out90 out180 out270 out160p out160n vtune vcc gnd\n" \
+           "Xq0.xcore c b e gnd npn13G2 Nx=4\nXq0.xtail e t te gnd npn13G2 Nx=4\nXbias.xqa n n gnd gnd npn13G2 Nx=1\n" \
+           "Xq0.xvar w g w w sg13_lv_nmos w=1u l=0.2u ng=1\n.ends vco\n"
+    devices = post.flatten(flat)
+    quarter = sorted(device.name for device in devices if post.in_quarter(device))
+    assert quarter == ["xcore", "xtail", "xvar"]
+    assert not post.in_quarter(next(device for device in devices if device.name == "xqa"))

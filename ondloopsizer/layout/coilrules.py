@@ -30,6 +30,7 @@ class Device:
     s: float  # um
     d: float  # um
     turns: float  # nr_r
+    holder: str = None  # subcircuit that holds the device, None in the top
 
     @property
     def key(self):
@@ -123,14 +124,14 @@ def _split(statement):
     return words, parameters
 
 
-def _device(name, parameters, statement):
+def _device(name, parameters, statement, holder):
     values = {}
     for key in ("w", "s", "d", "nr_r"):
         if key not in parameters:
             raise CoilRulesError(f"{MODEL} line without {key}: {statement}")
         values[key] = parse_value(parameters[key])
     return Device(name, round(values["w"] * 1e6, 6), round(values["s"] * 1e6, 6), round(values["d"] * 1e6, 6),
-                  values["nr_r"])
+                  values["nr_r"], holder)
 
 
 def read_schematic(path, top=None):
@@ -187,7 +188,7 @@ def read_schematic(path, top=None):
                 continue
             model = words[-1].lower()
             if model == MODEL:
-                devices.append(_device(prefix + name, parameters, statement))
+                devices.append(_device(prefix + name, parameters, statement, stack[-1] if stack else None))
             elif name[0] in "xX" and model in subcircuits:
                 if model in stack:
                     raise CoilRulesError(f"{path}: subcircuit {model} contains itself")
@@ -208,11 +209,18 @@ def _region(layout, cell, pair):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
+def _texts(layout, cell, pair):
+    index = layout.find_layer(*pair)
+    return db.Texts() if index is None else db.Texts(cell.begin_shapes_rec(index))
+
+
 @dataclasses.dataclass
 class _Geometry:
     outline: db.Region
     metal: db.Region
     opening: db.Region
+    pins: db.Region  # IND pin boxes
+    texts: tuple  # (string, x, y) of the IND texts, in database units
     dbu: float
 
     @property
@@ -228,11 +236,15 @@ def _geometries(gds, top):
     if markers.is_empty():
         raise CoilRulesError(f"{gds} has no IND marker in {cell.name}")
     metal = _region(layout, cell, layers["topmetal2"])
+    pins = _region(layout, cell, layers["ind_pin"])
+    texts = _texts(layout, cell, layers["ind_text"])
     found = []
     for polygon in markers.each():
         outline = db.Region(polygon)
         inside = (metal & outline).merged()
-        found.append(_Geometry(outline, inside, (outline - inside).merged(), layout.dbu))
+        labels = tuple(sorted((text.string, text.x, text.y) for text in texts.interacting(outline).each()))
+        found.append(_Geometry(outline, inside, (outline - inside).merged(), (pins & outline).merged(), labels,
+                               layout.dbu))
     found.sort(key=lambda g: (g.place[1], g.place[0]))
     return cell.name, found
 
@@ -329,8 +341,11 @@ def _topology(geometry):
     return reasons
 
 
-def check(gds, schematic, top=None):
-    """Rules 1 to 3 of the coil layout: each IND marker holds exactly the modelled ring of one schematic device."""
+def check(gds, schematic, top=None, congruent=False, centre=None):
+    """Rules 1 to 3 of the coil layout: each IND marker holds exactly the modelled ring of one schematic device.
+
+    With congruent, the coils of equal devices must also be turns of each other, about centre (x, y) in um if given.
+    """
     step = grid()
     name, geometries = _geometries(gds, top)
     devices = read_schematic(schematic, top=name)
@@ -383,37 +398,95 @@ def check(gds, schematic, top=None):
         for name in leftover:
             device = next(d for d in candidates if d.name == name)
             lines.append(f"device {device.describe()}  FAIL no marker")
-    return Result(coils, lines)
+    extra = _congruence(coils, geometries, devices, centre) if congruent else []
+    return Result(coils, lines, extra)
+
+
+# CONGRUENCE
+
+def _same(first, other, move):
+    points = [(string, move * db.Point(x, y)) for string, x, y in first.texts]
+    if tuple(sorted((string, point.x, point.y) for string, point in points)) != other.texts:
+        return False
+    return all((getattr(first, name).transformed(move) ^ getattr(other, name)).is_empty()
+               for name in ("outline", "metal", "pins"))
+
+
+def _turn(first, other, centre):
+    """The turn in degrees that carries the first coil onto the other, about centre (x, y) in um if given, or None."""
+    dbu = first.dbu
+    for rotation in range(4):
+        turn = db.Trans(rotation, False, 0, 0)
+        if centre is None:
+            move = db.Trans(other.outline.bbox().p1 - first.outline.transformed(turn).bbox().p1) * turn
+        else:
+            pivot = db.Point(round(centre[0] / dbu), round(centre[1] / dbu))
+            move = db.Trans(pivot - db.Point(0, 0)) * turn * db.Trans(db.Point(0, 0) - pivot)
+        if _same(first, other, move):
+            return rotation * 90
+    return None
 
 
 def congruent_by_rotation(gds, top=None, centre=None):
-    """True when every coil's marker and metal is the first coil's turned by a multiple of 90 degrees.
+    """True when every coil's marker, metal and IND pins are the first coil's turned by a multiple of 90 degrees.
 
     With centre (x, y) in um, the turn must be about that point.
     """
-    return all(rotation is not None for _, rotation in _rotations(gds, top, centre))
-
-
-def _rotations(gds, top, centre):
     _, geometries = _geometries(gds, top)
-    first = geometries[0]
-    dbu = first.dbu
-    found = [(first.place, 0)]
-    for other in geometries[1:]:
-        match = None
-        for rotation in range(4):
-            turn = db.Trans(rotation, False, 0, 0)
-            if centre is None:
-                move = db.Trans(other.outline.bbox().p1 - first.outline.transformed(turn).bbox().p1) * turn
-            else:
-                pivot = db.Point(round(centre[0] / dbu), round(centre[1] / dbu))
-                move = db.Trans(pivot - db.Point(0, 0)) * turn * db.Trans(db.Point(0, 0) - pivot)
-            if (first.outline.transformed(move) ^ other.outline).is_empty() \
-                    and (first.metal.transformed(move) ^ other.metal).is_empty():
-                match = rotation * 90
-                break
-        found.append((other.place, match))
-    return found
+    return all(_turn(geometries[0], other, centre) is not None for other in geometries[1:])
+
+
+def _figures(key):
+    w, s, d = key
+    return f"w={_um(w)} s={_um(s)} d={_um(d)}"
+
+
+def _congruence(coils, geometries, devices, centre):
+    """(text, passed) of every coil against the others of its group, and of every group of tank coils."""
+    about = "" if centre is None else " about ({}, {}) um".format(*map(_um, centre))
+    keys = {device.name: device.key for device in devices}
+    findings, groups = [], {}
+    for found, geometry in zip(coils, geometries):
+        if found.device is None:
+            x, y = found.place
+            findings.append((f"congruence at ({_um(x)}, {_um(y)}) um  no device to group by", False))
+        else:
+            groups.setdefault(keys[found.device], []).append((found, geometry))
+
+    # GROUPS OF EQUAL DEVICES
+    # The reference is the coil that most others are turns of, and of those the first that passed on its own, so
+    # that one odd coil fails on its own line.
+    turns = {}
+    for key, members in groups.items():
+        table = [[0 if a is b else _turn(a, b, centre) for _, b in members] for _, a in members]
+        reference = max(range(len(members)),
+                        key=lambda i: (sum(t is not None for t in table[i]), members[i][0].passed, -i))
+        rx, ry = members[reference][0].place
+        for (found, _), rotation in zip(members, table[reference]):
+            x, y = found.place
+            turned = f"no turn of the coil at ({_um(rx)}, {_um(ry)}) um" if rotation is None \
+                else f"coil at ({_um(rx)}, {_um(ry)}) um turned by {rotation}"
+            findings.append((f"congruence at ({_um(x)}, {_um(y)}) um  {found.device}  {turned}{about}",
+                             rotation is not None))
+        turns[key] = table[reference]
+
+    # TANK COILS, ONE AT EACH QUARTER TURN
+    for key in sorted({device.key for device in devices if device.holder}):
+        rotations = turns.get(key, [])
+        placed = sorted(r for r in rotations if r is not None)
+        reasons = []
+        if len(rotations) != 4:
+            reasons.append(f"{len(rotations)} coils where exactly 4 are required")
+        if None in rotations:
+            reasons.append(f"{rotations.count(None)} at no turn of the others")
+        if len(set(placed)) != len(placed):
+            reasons.append("two at the same turn")
+        missing = [str(r) for r in (0, 90, 180, 270) if r not in placed]
+        if missing:
+            reasons.append(f"none at {', '.join(missing)}")
+        text = f"tank coils {_figures(key)} at turns {', '.join(map(str, placed)) or 'none'}{about}"
+        findings.append((text + "".join(", " + reason for reason in reasons), not reasons))
+    return findings
 
 
 # REPORT
@@ -433,17 +506,13 @@ def main(argv=None):
     parser.add_argument("--top")
     parser.add_argument("--report", required=True)
     parser.add_argument("--congruent", action="store_true",
-                        help="also require all coils congruent under 90-degree turns")
+                        help="also require the coils of equal devices congruent under 90-degree turns, and the "
+                             "tank coils of the subcircuits at the four turns")
     parser.add_argument("--centre", nargs=2, type=float, metavar=("X", "Y"), help="the turns are about this point (um)")
     arguments = parser.parse_args(argv)
     try:
-        result = check(arguments.gds, arguments.schematic, arguments.top)
-        if arguments.congruent or arguments.centre:
-            about = "" if arguments.centre is None else " about ({}, {}) um".format(*map(_um, arguments.centre))
-            for (x, y), rotation in _rotations(arguments.gds, arguments.top, arguments.centre):
-                turned = "no turn of the first coil" if rotation is None else f"first coil turned by {rotation}"
-                result.extra.append((f"congruence at ({_um(x)}, {_um(y)}) um  {turned}{about}",
-                                     rotation is not None))
+        result = check(arguments.gds, arguments.schematic, arguments.top,
+                       congruent=arguments.congruent or arguments.centre is not None, centre=arguments.centre)
     except (CoilRulesError, LayerError) as error:
         write_report([f"cannot check: {error}", "FAIL"], arguments.report)
         print(f"coilrules: {error}", file=sys.stderr)

@@ -50,12 +50,12 @@ def leads(shape):
 
 # DEVICES
 
-def _instances(schematic):
-    """{instance: (device, nodes)} of the quarter's subcircuit."""
+def _instances(schematic, name=NAME):
+    """{instance: (device, nodes)} of the kit devices of one subcircuit."""
     text = Path(schematic).read_text()
-    match = re.search(rf"^\.subckt {NAME} (.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    match = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not match:
-        raise QuarterError(f"{schematic} has no subcircuit {NAME}")
+        raise QuarterError(f"{schematic} has no subcircuit {name}")
     found = {}
     for line in match.group(2).splitlines():
         device = devices.from_line(line)
@@ -66,14 +66,14 @@ def _instances(schematic):
 
 
 class Quarter:
-    def __init__(self, schematic, library_path):
-        self.parts = _instances(schematic)
+    def __init__(self, schematic, library_path, name=NAME):
+        self.parts = _instances(schematic, name)
         missing = {"xcore", "xcasc", "xtail", "xrdeg", "xc2", "xcc", "xvar", "xrgate", "xrwell", "xcwell",
                    "xrload"} - set(self.parts)
         if missing:
             raise QuarterError(f"the quarter's schematic lacks {', '.join(sorted(missing))}")
         try:
-            tank = [device for device in coilrules.read_schematic(schematic, top=NAME) if device.name == "xcoil"]
+            tank = [device for device in coilrules.read_schematic(schematic, top=name) if device.name == "xcoil"]
         except coilrules.CoilRulesError as error:
             raise QuarterError(str(error)) from None
         if len(tank) != 1:
@@ -82,7 +82,7 @@ class Quarter:
         self.cells = {cell.name: cell for cell in self.library.cells}
         self.layout = devices.read(library_path)
         self.shape = coil.CoilShape(w=tank[0].w, s=tank[0].s, d=tank[0].d)
-        self.canvas = Canvas(NAME)
+        self.canvas = Canvas(name)
 
     def device(self, instance):
         device, _ = self.parts[instance]

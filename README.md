@@ -2,14 +2,15 @@
 
 ondloopsizer sizes an 80 GHz quadrature Colpitts VCO and the charge-pump PLL around it on IHP SG13G2. It runs ngspice on the kit's models, draws the layouts with gdstk, extracts them from the kit's KLayout LVS database and hands every cell to `signoff`. Release 1 is the VCO and Release 2 the phase-frequency detector, charge pump and loop.
 
-Today the flow sweeps the HBT for its peak-fT current density, sizes and draws the tank coil, checks the coil's metal against its model and extracts it, and sizes the quadrature core and writes its schematic (`cells/vco.spice`). It then draws one quarter of the core (`vco_quarter`) around the kit's PCells, checks its coil, extracts it with every device and its wiring, and measures its wiring per net. `signoff` signs off the tank coil and the quarter as cells (DRC, LVS, extraction) and runs the osc, tune and mc benches on the schematic at the three corners of the specification. The VCO as a whole is not drawn yet. The parts of the specification that are not built or not met yet are listed in `signoff/pending`.
+Today the flow sweeps the HBT for its peak-fT current density, sizes and draws the tank coil, checks the coil's metal against its model and extracts it, and sizes the quadrature core and writes its schematic (`cells/vco.spice`). It then draws one quarter of the core (`vco_quarter`) around the kit's PCells, checks its coil, extracts it with every device and its wiring, and measures its wiring per net. The whole VCO (`vco`) is drawn from four turned quarters, the bias generator, the tuning network and the two 160 GHz feed coils, its six coils are checked against their models and for congruence about S, it is extracted, and every HBT's current density is checked against the sizer's band. `signoff` signs off the tank coil, the quarter and the VCO as cells (DRC, LVS, extraction), runs the osc, tune and mc benches on the extracted VCO at the three corners of the specification, and plants the VCO's faults. The parts of the specification that are not built or not met yet are listed in `signoff/pending`.
 
 ## Running it
 
 On a machine with the tools below, these two commands set up the Python environment and run everything:
 
     make vco           # HBT sweep, tank coil, layout rules, extraction, VCO sizing and schematic, device library,
-                       # quarter cell, its coil rules, its extraction and wiring budget, on designs/vco.toml
+                       # quarter cell, its coil rules, its extraction and wiring budget, the whole VCO, its coil
+                       # rules, its extraction and the current-density check, on designs/vco.toml
     make test          # the tests
     make characterise  # time-step, start-up mode, S-termination and Greenhouse studies of the VCO, into build/studies (not run in CI)
     make backannotate  # the osc bench at tt with the extracted quarter in the schematic, into build/backannotate (not run in CI;

@@ -260,6 +260,35 @@ The kit's deck reads the coil from its TopMetal2 inside the marker, with two tra
 
 `signoff run signoff/vco.toml` passes drc (the kit's full KLayout deck), lvs (the kit's KLayout deck, because the cell holds a coil: 12 devices and 10 ports match) and pex for `vco_quarter`, with our extraction as its `extracted` netlist. Run: `signoff run signoff/vco.toml -v` on commit f4238c2, which ended SIGNOFF OPEN. The cell's area is 5896.8 um2.
 
+## VCO layout
+
+The cell `vco` is drawn by `make block` (ondloopsizer/layout/vco.py). The four quarters are placed at S by turns of 0, 90, 180 and 270 degrees, each drawn from the subcircuit that its instance names in the schematic. Everything that belongs to one quarter (its stubs to the rings, its pair-node and 160 GHz arms and its output) is drawn once in the quarter's frame and turned with it, so the differential and quadrature paths see the same geometry up to the block's edge.
+
+| Part | Place and wiring |
+|---|---|
+| Star centre | the quarters' TopMetal2 hubs join at S; the S capacitor lies under them, its top plate tied to the hub by a TopVia2 array |
+| Bands | each quarter's lowest 3.4 um, with the 2 um gap to the next quarter, carry its pair-node arm (Metal4), its 160 GHz arm (Metal2) and the S capacitor's ground return (Metal5) from S to the rings |
+| Crossings at S | pair A joins through S on Metal4 (XA) and Metal2 (P160A), pair B on Metal3 (XB) and Metal1 (P160B) |
+| Corners | the pair-node feeds sit in the free corners of quarters 0 and 1 beside S, the S feed in that of quarter 2 on the star lead |
+| Rings | six square rings about the core: vcb (Metal2), tb (Metal3), gate_bias (Metal4), well (Metal5), gnd and vcc (TopMetal1, 6 um) |
+| Outputs | out0 to out270 leave each quarter's load on Metal3 and cross the rings on TopMetal2 to the block's four sides |
+| 160 GHz feeds | the two feed coils lie beyond the rings on the sides of quarters 0 and 1, a 90 degree turn of each other, fed from the 160 GHz arms on TopMetal2, with vcc from the outer ring |
+| Bias and tuning | `vco_bias` and `vco_tuning` (ondloopsizer/layout/bias.py, drawn row by row around the kit's PCells) lie on the left, turned so that their Metal3 ports face the rings |
+
+Every port is labelled on its metal at the block's edge: the outputs and out160p/out160n on TopMetal2, vcc on TopMetal1, gnd on Metal5 and vtune on Metal3.
+
+Three parts break the four-fold symmetry, each at a node that carries no fundamental:
+
+- The crossings at S put XA on Metal4 and XB on Metal3 over 12.6 um. XA and XB are the common nodes of C2 in each pair.
+- The pair-node feeds and the S feed sit in three of the four corners.
+- Only quarters 0 and 1 have a feed coil beside them, and the S reference leaves by the band of quarter 2.
+
+### Checks
+
+`signoff run signoff/vco.toml` passes drc (the kit's full deck) and lvs (the kit's KLayout deck, for the coils) for `vco`. The layout rule script (`make block-rules`) checks all six coils against their models and checks that the four tank coils lie at 0, 90, 180 and 270 degrees about S, comparing the marker, the TopMetal2 inside it, and the IND pins with their LA and LB texts. A copy that is mirrored, or shifted by one grid step, fails.
+
+The kit's deck joins TopMetal1 that touches an IND marker's edge to the coil's core: a vcc strap drawn along the marker of a feed coil shorted its two feeds in LVS. The strap now keeps 1 um off the marker.
+
 ## Extraction of the quarter
 
 Our extraction (`make quarter-extract`, ondloopsizer/extract.py) reads the kit's LVS database and writes every device that the deck finds, with its schematic's name and parameters, the wire resistance of every net (KLayout's resistance extractor with the ITF sheet and via resistances) and the capacitance of every net to the substrate, with same-layer coupling between neighbouring wires. Device terminals are the ports of each net's resistor network, and inner nodes are removed, so the quarter comes out with 35 nodes: far fewer than 80 GHz would allow, since the cell is under 100 um across and a tenth of a wavelength in oxide is about 190 um.
@@ -310,6 +339,38 @@ We tried to re-centre the sizing by giving the sizer the drawn quarter's wiring.
 | 3 | 35 pH (d 11.12 um with 9.5 pH of leads) | no oscillation at fast_cold and vtune 0.5 V |
 
 At 60 pH the wiring takes most of the capacitance that the top of the band allows, and the branch would have to swing by a factor of 6.9. A smaller tank leaves room for the wiring, but the branch must still swing by 2.24 at 45 pH, and the varactor in its 0.2 to 0.6 V window swings by 2.08 at most before the coupling capacitor in series takes its share. At 35 pH the tank's parallel resistance is too low for the core at fast_cold. The sizing therefore stays as it is, and the row stays open (`todo:recentring`). Closing it needs less wiring at the base and the gate (a smaller base stack and bus, a shorter gate strap with fewer levels), a varactor with a larger swing in its window, or shorter leads for a smaller tank, each a change of the plan with a design review. The binding rows are judged on the extracted VCO, which is not drawn yet.
+
+## Extraction of the VCO
+
+`make block-extract` runs our extraction on the whole VCO, with the same models of area, fringe and coupling capacitance as for the quarter. Two things differ from the quarter.
+
+- **Resistance.** Only the nets that lie wholly inside the square of the four quarters (`build/vco/core_box`, written by the drawing) get KLayout's meshed resistance. The rings, the bias lines, the outputs and the 160 GHz nodes leave that square and are cut into squares instead, which counts a short wide piece as 0 ohm. On a ring with a plate on it and on a bias line of `vco_bias` the mesh had not finished after 20 minutes. Where the mesh stops with KLayout's internal error (the S net, whose TopVia2 array lies under the TopMetal2 star), every via array is taken as one cut of the same area, then the angle bound is loosened, and squares are the last resort. The extraction's summary (`build/extract/vco.json`) lists the nets of each kind.
+- **Names.** The kit's deck orders a coil's and a resistor's terminals by place, so in the quarters turned by 90 and 270 degrees its comparison pairs no device. A device there that is a paired device of quarter 0 turned about S takes the name of the same device of its own quarter, and the HBTs and capacitors pass their nets' names on (base1, q1.emit). Unpaired devices whose class and size no other unpaired device shares are paired by size (the bias generator's diode-connected HBT), and every coil takes the order of the schematic coil between the same two nets. The kit's deck also takes every metal label of the flattened layout as a pin, so it is given a copy that keeps the top cell's labels only.
+
+Output of `make block-extract` on the drawing of this note: 76 devices, 247 resistors, 155 nodes and 1454 fF of wiring, in 2.0 minutes on two cores. The pair nodes are the nets of note:
+
+| Net | Resistance | Note |
+|---|---|---|
+| XA (C2 to C2 through S) | 10.1 ohm | Metal4 arms 1 um wide, 82 um long; the loop's inductance (about 50 pH) is not extracted |
+| XB (C2 to C2 through S) | 14.7 ohm | as XA, with the crossing at S on Metal3 |
+| S (a coil to the S capacitor) | 0.55 ohm | the TopMetal2 star |
+| P160A, P160B (load to load of a pair) | 14.7 and 21.5 ohm | Metal2 arms through S, pair B's crossing on Metal1, cut into squares |
+
+The extraction counts the feed coils' TopMetal2 outside their markers as lead (68 um each), as it does for the tank coils, so the 160 GHz resonance sits lower than in the schematic.
+
+## Current density
+
+`make density` checks that every HBT that the sizer banded runs inside its band at the operating point (ondloopsizer/density.py). It runs one operating point of the VCO at tt and vtune 1.65 V, with the osc bench's supplies and loads, and divides each npn13G2's collector current by its emitters. The banded HBTs are the core, cascode and tail of each quarter, 12 in all. The schematic decides which they are, so an extracted VCO with schematic names is checked the same way. The three HBTs of the bias generator are listed but not judged. The check exits 1 when a banded HBT lies outside the band and 2 when it cannot run.
+
+Run: `python -m ondloopsizer.density` on the schematic `cells/vco.spice` (a one-off run while the check was written). Every quarter gives the same figures against the band of 1.38 to 3.0 mA per emitter:
+
+| HBT | Nx | Ic (mA) | Per emitter (mA) |
+|---|---|---|---|
+| Core | 4 | 5.991 | 1.498 |
+| Cascode | 4 | 5.980 | 1.495 |
+| Tail | 4 | 6.002 | 1.501 |
+
+The least margin is 0.115 mA (8.3%) to the low edge at the cascode. The upper edge is the model's 3.0 mA limit, not an fT edge, so a cascode with half its Nx carries 2.99 mA per emitter and still passes (section Faults).
 
 ## CI cost
 
