@@ -14,7 +14,8 @@ import numpy as np
 from scipy import sparse
 import scipy.sparse.linalg
 
-from . import itf, kit
+from . import itf, kit, post
+from .waveform import MeasureError
 from .layout import load, read_gds
 
 # Wiring layers: the layer map's name and the ITF conductor
@@ -266,43 +267,33 @@ def paired_by_sizes(database, circuit, paired):
 def top_coils(schematic, top):
     """[(instance path, [its nets in the top cell])] of the inductor2 instances of a schematic's top cell and of
     the subcircuits that it places."""
-    if schematic is None or not Path(schematic).is_file():
+    cells = schematic_cells(schematic)
+    if top not in cells:
         return []
-    text = Path(schematic).read_text()
-
-    def coils(cell):
-        body = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
-        found = []
-        for line in (body.group(1).splitlines() if body else []):
-            words = [word for word in line.split() if "=" not in word]
-            if len(words) > 3 and words[0][0] in "xXlL" and words[-1].lower() == "inductor2":
-                found.append((words[0].lower(), [word.lower() for word in words[1:-1]]))
-        return found
-
-    found = coils(top)
-    cells = {match.group(1).lower(): match.group(1) for match in re.finditer(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+    found = [(items[0], items[1:-1]) for items in cells[top][1] if items[-1] == "inductor2"]
     for instance, ports in instance_ports(schematic, top).items():
-        line = re.search(rf"^{re.escape(instance)}\s.*?(\S+)\s*$", text, re.M | re.I)
-        cell = cells.get(line.group(1).lower()) if line else None
-        for name, nets in coils(cell) if cell else []:
-            found.append((f"{instance}.{name}", [ports.get(net, f"{instance}.{net}") for net in nets]))
+        model = next(items[-1] for items in cells[top][1] if items[0] == instance)
+        found += [(f"{instance}.{items[0]}", [ports.get(net, f"{instance}.{net}") for net in items[1:-1]])
+                  for items in cells[model][1] if items[-1] == "inductor2"]
     return found
 
 
 def instance_ports(schematic, top):
     """{instance: {port of its subcircuit: net}} of the subcircuit instances of the top cell of a schematic."""
+    cells = schematic_cells(schematic)
+    if top not in cells:
+        return {}
+    return {items[0]: dict(zip(cells[items[-1]][0], items[1:-1])) for items in cells[top][1] if items[-1] in cells}
+
+
+def schematic_cells(schematic):
+    """post.parse of a schematic, or nothing where there is no schematic."""
     if schematic is None or not Path(schematic).is_file():
         return {}
-    text = Path(schematic).read_text()
-    ports = {match.group(1).lower(): match.group(2).lower().split()
-             for match in re.finditer(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.M | re.I)}
-    body = re.search(rf"^\.subckt\s+{re.escape(top)}\s.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
-    found = {}
-    for line in (body.group(1).splitlines() if body else []):
-        words = [word for word in line.split() if "=" not in word]
-        if len(words) > 2 and words[0][0] in "xX" and words[-1].lower() in ports:
-            found[words[0].lower()] = dict(zip(ports[words[-1].lower()], [word.lower() for word in words[1:-1]]))
-    return found
+    try:
+        return post.parse(Path(schematic).read_text())[0]
+    except MeasureError as error:
+        raise ExtractionError(f"cannot read {schematic}: {error}") from None
 
 
 # GEOMETRY

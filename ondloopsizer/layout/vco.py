@@ -6,6 +6,8 @@ from pathlib import Path
 
 import gdstk
 
+from .. import post
+from ..waveform import MeasureError
 from . import bias, coil, coilrules, devices, quarter
 from .draw import Canvas, snap
 
@@ -453,17 +455,15 @@ def ground_strap(cell, pin):
 
 def _quarters(schematic):
     """The subcircuit of each quarter instance xq0 to xq3 of the VCO, in order."""
-    text = Path(schematic).read_text()
-    body = re.search(rf"^\.subckt {NAME} .*?$(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not body:
+    try:
+        cells, _ = post.parse(Path(schematic).read_text())
+    except (OSError, MeasureError) as error:
+        raise VcoError(f"cannot read {schematic}: {error}") from None
+    if NAME not in cells:
         raise VcoError(f"{schematic} has no subcircuit {NAME}")
-    found = {}
-    for line in body.group(1).splitlines():
-        words = line.split()
-        if words and re.fullmatch(r"xq[0-3]", words[0].lower()):
-            found[int(words[0][2])] = words[-1]
+    found = {int(items[0][2]): items[-1] for items in cells[NAME][1] if re.fullmatch(r"xq[0-3]", items[0])}
     if sorted(found) != [0, 1, 2, 3]:
-        raise VcoError(f"the VCO's schematic does not hold the quarters xq0 to xq3")
+        raise VcoError("the VCO's schematic does not hold the quarters xq0 to xq3")
     return [found[k] for k in range(4)]
 
 

@@ -2,7 +2,7 @@
 
 The VCO is four identical quarter cells around a star centre S. Each quarter is a Colpitts stage: an npn13G2 core whose base coil runs to S, C2 from the emitter to the pair node, an npn13G2 tail source, an npn13G2 cascode and an rppd collector load. Quarters 0 and 2 form pair A and quarters 1 and 3 pair B. The pairs are coupled through the common-mode network at S, which makes the in-phase state lossy at the second harmonic, so the fundamentals settle in quadrature. The cell `vco` in `cells/vco.spice` is written by the sizer (`make vco`, which runs `ondloopsizer size`) from `designs/vco.toml` and the HBT sweep. It holds only kit devices and our `inductor2` coils; the bench supplies vcc, vtune, the loads and their DC blocks.
 
-This note is the start of the datasheet. Every figure names the run that made it. The quarter cell is drawn, extracted and signed off as a cell (sections Quarter layout to Back-annotation), but the VCO as a whole is not drawn yet, so the figures of the specification rows are of the schematic.
+This note is the start of the datasheet. Every figure names the run that made it. The quarter cell and the whole VCO are drawn, extracted and signed off as cells (sections Quarter layout to Figures after extraction). The specification rows are judged on the extracted VCO, which runs about 15% low in frequency and does not yet meet them.
 
 ## Ports
 
@@ -338,7 +338,7 @@ We tried to re-centre the sizing by giving the sizer the drawn quarter's wiring.
 | 2 | 45 pH | no varactor up to 400 um gives a branch of 23.2 to 51.9 fF |
 | 3 | 35 pH (d 11.12 um with 9.5 pH of leads) | no oscillation at fast_cold and vtune 0.5 V |
 
-At 60 pH the wiring takes most of the capacitance that the top of the band allows, and the branch would have to swing by a factor of 6.9. A smaller tank leaves room for the wiring, but the branch must still swing by 2.24 at 45 pH, and the varactor in its 0.2 to 0.6 V window swings by 2.08 at most before the coupling capacitor in series takes its share. At 35 pH the tank's parallel resistance is too low for the core at fast_cold. The sizing therefore stays as it is, and the row stays open (`todo:recentring`). Closing it needs less wiring at the base and the gate (a smaller base stack and bus, a shorter gate strap with fewer levels), a varactor with a larger swing in its window, or shorter leads for a smaller tank, each a change of the plan with a design review. The binding rows are judged on the extracted VCO, which is not drawn yet.
+At 60 pH the wiring takes most of the capacitance that the top of the band allows, and the branch would have to swing by a factor of 6.9. A smaller tank leaves room for the wiring, but the branch must still swing by 2.24 at 45 pH, and the varactor in its 0.2 to 0.6 V window swings by 2.08 at most before the coupling capacitor in series takes its share. At 35 pH the tank's parallel resistance is too low for the core at fast_cold. The sizing therefore stays as it is, and the row stays open (`todo:recentring`). Closing it needs less wiring at the base and the gate (a smaller base stack and bus, a shorter gate strap with fewer levels), a varactor with a larger swing in its window, or shorter leads for a smaller tank, each a change of the plan with a design review. On the extracted VCO the fall is 15% at tt and 1.65 V (section Figures after extraction).
 
 ## Extraction of the VCO
 
@@ -372,17 +372,70 @@ Run: `python -m ondloopsizer.density` on the schematic `cells/vco.spice` (a one-
 
 The least margin is 0.115 mA (8.3%) to the low edge at the cascode. The upper edge is the model's 3.0 mA limit, not an fT edge, so a cascode with half its Nx carries 2.99 mA per emitter and still passes (section Faults).
 
+## Figures after extraction
+
+Run: `signoff run signoff/vco.toml -v` on commit 2369828, the osc, tune and mc benches on our extraction of the drawn VCO. That run voids a bench run when one of its three transients does not settle, so every row got no value. The figures below are read with the benches' own measurement (`ondloopsizer.post.osc_figures`) from each raw file of that run, one transient at a time (a one-off reading, not repeated by any command of the project).
+
+| vtune (V) | Corner | f0 (GHz) | Quadrature error (deg) | Least swing (mV) | Balance (dB) | Core current (mA) | Peak Vce (V) | Thin oxide (V) |
+|---|---|---|---|---|---|---|---|---|
+| 0.5 | tt | not settled (61 to 47 deg) | | | | | | |
+| 0.5 | slow_hot | not settled (out90 amplitude moves 6.4%) | | | | | | |
+| 0.5 | fast_cold | no oscillation | | | | | | |
+| 1.65 | tt | 69.42 | 9.0 | 135.6 | 0.29 | 24.75 | 1.410 | 0.60 |
+| 1.65 | slow_hot | 67.07 | 12.5 | 112.6 | 0.22 | 23.95 | 1.311 | 0.51 |
+| 1.65 | fast_cold | no oscillation on out90 | | | | | | |
+| 2.8 | tt | 72.18 | 14.7 | 143.7 | 0.42 | 24.80 | 1.426 | 0.46 |
+| 2.8 | slow_hot | 69.37 | 32.9 | 121.6 | 0.38 | 24.00 | 1.333 | 0.36 |
+| 2.8 | fast_cold | 74.14 | 23.3 | 131.1 | 0.48 | 23.83 | 1.455 | 0.47 |
+
+Against the schematic (section Figures on the schematic), with each row's limit:
+
+| Row | Limit | Schematic | Extracted, where measured |
+|---|---|---|---|
+| f_min | 70 GHz min | 74.22 GHz at slow_hot | 67.07 GHz at slow_hot, 1.65 V; nothing settles at 0.5 V |
+| f_max | 90 GHz max | 88.16 GHz at fast_cold | 74.14 GHz at fast_cold, 2.8 V |
+| target_high | 81 GHz min | 82.90 GHz at slow_hot | 69.37 GHz at slow_hot, 2.8 V |
+| tuning_range | 5% min | 10.5% at tt | 3.9% between 1.65 and 2.8 V at tt |
+| quadrature | 3 deg max | 0.05 deg | 9.0 to 32.9 deg |
+| quadrature_mc | 5 deg max | 2.3 to 28.4 deg (36 of 40) | 0.8 to 39.5 deg (17 of 40 at 4.5 ns, 2 within 5) |
+| core_current | 70 mA max | 27.6 mA | 24.8 mA |
+| breakdown | 1.6 V max | 1.539 V | 1.455 V |
+| thin_oxide | 1.32 V max | 0.946 V | 0.60 V |
+| swing | 100 mV min | 152.8 mV | 112.6 mV |
+| amplitude_balance | 1 dB max | 0.001 dB | 0.48 dB |
+
+Three causes, each in the design review's table:
+
+- **Wiring capacitance** (row 36). f0 falls by 15% at tt and 1.65 V (69.4 against 81.8 GHz), as the back-annotation of the quarter foretold.
+- **Bias current** (row 44). The banded HBTs run 10% below the schematic (1.34 against 1.50 mA per emitter at tt). The tail's emitter net falls back to squares, which counts the degeneration's 20 um head as a line, and how much of the 10% that is has not been measured. With less current the core has less start-up margin, and at fast_cold it does not start at 0.5 V.
+- **Asymmetry** (rows 39 and 42). XA and XB differ (10.1 against 14.7 ohm between the C2 plates), and the pair-node feeds, the S feed and the feed coils sit on some sides only. The pairs lock 9 to 33 degrees off quadrature; which asymmetry dominates has not been measured.
+
+## Faults
+
+The faults of the specification that concern the VCO are `[[fault]]` entries of `signoff/vco.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project before it remakes the drawing (`make redraw`) or the drawing and its extraction (`make relayout`). Run: `signoff run signoff/vco.toml -v` on commits 2369828 and the one before it, with the same outcome for every entry.
+
+| Fault | Entry | Outcome |
+|---|---|---|
+| A TopMetal2 strap across quarter 0's coil feeds, outside the marker | lvs | caught: the layout has one net where the schematic has s and base0 |
+| A TopMetal2 strap across the same feeds, inside the marker | the layout rule script (`make check-rules`) | caught: the coil fails against its model and its congruence |
+| Quarter 1's cascode at half its Nx, drawn from the schematic | spec:swing | not caught: the row fails on the extracted VCO without the fault |
+| | spec:amplitude_balance | not caught: the row fails without the fault |
+| | the density check (`make check-density`) | not caught: the check fails without the fault, and the halved cascode carries 2.99 mA per emitter, inside the band |
+
 ## CI cost
 
-Run: `.ci/run` on a clean clone of commit 6c5ba32 with an empty HOME, under `taskset -c 0,1` (two cores), which passed with SIGNOFF OPEN:
+The whole VCO adds its drawing, its extraction and its drc and lvs to the flow, and its benches now run on an extracted netlist with 155 nodes and 76 devices. One extracted transient of the osc bench (6 ns at the 0.05 ps step) costs 1.7 core-minutes (a one-off timing at tt on the extraction of this note's drawing, before the bias cells were placed), against 1.1 for the schematic and the plan's 0.7. The mismatch run is therefore cut in periods, to 4.5 ns, which the plan allows; corners and samples stay.
+
+Run: `.ci/run` on a clean clone of commit 2369828 with an empty HOME, under `taskset -c 0,1` (two cores), while another signoff run used the other six cores. The run had not finished when this note was written, so the signoff step is an estimate from its parts:
 
 | Step | Minutes |
 |---|---|
-| Install (apt, tools) | 0.0 |
-| Install (python) | 0.6 |
-| Build (`make vco`: the sizer's 27 short transients, the device library, the quarter, its rules, the kit's LVS and our extraction) | 5.2 |
-| pytest | 1.5 |
-| signoff (drc, lvs and pex of two cells; osc, tune and mc on the schematic: 55 transients of 6 ns) | 31.0 |
-| Total | 38.4 |
+| Install (apt, tools, python) | under 1 |
+| Build (`make vco`: the sizer, both extractions, the device library, the three cells and their rules) | about 15 |
+| pytest (804 tests) | 3.8 |
+| signoff: lvs of three cells | 6.6 |
+| signoff: osc, tune and mc (15 transients of 6 ns, 40 of 4.5 ns, extracted) | about 45 by 1.7 core-minutes each |
+| signoff: faults (three builds with extraction, 18 extracted transients, two rule and LVS runs) | about 25 |
+| Total | about 95 |
 
-Against the schematic-only flow of commit 9e080c6 (37.3 minutes), the drawn quarter adds about 0.4 minutes to the build, and its drc, lvs and pex run beside the benches within the same 31 minutes of the signoff step. One schematic transient of the short form costs about 1.1 core-minutes at the 0.05 ps step, against the 0.7 core-minutes that the plan allows for an extracted one, and the 40 mismatch samples are about 73% of the signoff step. With the extracted VCO, pnoise, the faults and the charge pump still to come, the plan's 52 minutes will not hold at this step: the step must be settled first (the time-step study still fails at fast_cold), and then the short form shortened towards 5.5 ns or the mismatch run cut in periods, never in samples or corners.
+The plan's 60 minutes on two cores does not hold. The faults' transients and the 0.05 ps step, which the time-step study still finds too coarse at fast_cold, are the largest items; the budget stays on the pending list (`todo:ci_budget`).
