@@ -61,7 +61,6 @@ def pins(cell):
 
 class Vco:
     def __init__(self, schematic, library_path):
-        self.schematic = schematic
         self.parts = _instances(schematic)
         self.kinds = _quarters(schematic)
         drawn = {}
@@ -74,9 +73,8 @@ class Vco:
                 raise VcoError(f"{name} has no pin for {', '.join(sorted(missing))}")
             drawn[name] = (part, cell, found)
         self.quarters = [drawn[name] for name in self.kinds]
-        self.quarter, self.quarter_cell, self.pins = self.quarters[0]
-        self.layout = self.quarter.layout
-        self.cells = self.quarter.cells
+        first = self.quarters[0][0]
+        self.layout, self.cells = first.layout, first.cells
         self.canvas = Canvas(NAME)
         coils = {device.name: device for device in coilrules.read_schematic(schematic, top=NAME)}
         if "xl160a" not in coils or "xl160b" not in coils:
@@ -114,10 +112,6 @@ class Vco:
         frame.place(cell, x, y)
         boxes = devices.terminals(self.layout, self.layout.cell(device.name))
         return cell, {name: [(a + x, b + y, c + x, d + y) for a, b, c, d in found] for name, found in boxes.items()}
-
-    def place_turned(self, cell, x, y, k):
-        (px, py), = turn([(x, y)], k)
-        self.canvas.place(cell, px, py, rotation=90 * k)
 
     # CORE
 
@@ -207,11 +201,10 @@ class Vco:
         self.copy(f, [1, 3])
 
         # S CAPACITOR UNDER THE HUB
-        cell, plates = self.device("xcs", self.canvas, 0.0, 0.0)
-        self.canvas.cell.remove(self.canvas.cell.references[-1])
-        (x0, y0, x1, y1), = plates["top"]
+        device, _ = self.parts["xcs"]
+        (x0, y0, x1, y1), = devices.terminals(self.layout, self.layout.cell(device.name))["top"]
         side = x1 - x0
-        self.canvas.place(cell, -side / 2 - x0, -side / 2 - y0)
+        self.device("xcs", self.canvas, -side / 2 - x0, -side / 2 - y0)
         c.cuts("topvia2", 0.9, 1.06, -side / 2 + 0.5, -side / 2 + 0.5, side / 2 - 0.5, side / 2 - 0.5)
 
     # CORNERS
