@@ -11,6 +11,7 @@ On a machine with the tools below, these two commands set up the Python environm
     make vco           # HBT sweep, tank coil, layout rules, extraction, VCO sizing and schematic, device library,
                        # quarter cell, its coil rules, its extraction and wiring budget, the whole VCO, its coil
                        # rules, its extraction and the current-density check, on designs/vco.toml
+    make density       # the current-density check of every banded HBT on the extracted VCO, at tt
     make test          # the tests
     make characterise  # time-step, start-up mode, S-termination and Greenhouse studies of the VCO, into build/studies (not run in CI)
     make backannotate  # the osc bench at tt with the extracted quarter in the schematic, into build/backannotate (not run in CI;
