@@ -412,7 +412,7 @@ Three causes, each in the design review's table:
 
 ## Faults
 
-The faults of the specification that concern the VCO are `[[fault]]` entries of `signoff/vco.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project before it remakes the drawing (`make redraw`) or the drawing and its extraction (`make relayout`). Run: `signoff run signoff/vco.toml -v` on commits 2369828 and the one before it, with the same outcome for every entry.
+The faults of the specification that concern the VCO are `[[fault]]` entries of `signoff/vco.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project before it remakes the drawing (`make redraw`) or the drawing and its extraction (`make relayout`). Run: `signoff run signoff/vco.toml -v` on the drawing of commit 2369828 with an earlier naming of the extraction (the first full run of the whole VCO), and the `.ci/run` of commit 39a49f9 (section CI cost).
 
 | Fault | Entry | Outcome |
 |---|---|---|
