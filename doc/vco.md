@@ -426,7 +426,7 @@ The faults of the specification that concern the VCO are `[[fault]]` entries of 
 
 The whole VCO adds its drawing, its extraction and its drc and lvs to the flow, and its benches now run on an extracted netlist with 155 nodes and 76 devices. One extracted transient of the osc bench (6 ns at the 0.05 ps step) costs 1.7 core-minutes (a one-off timing at tt on the extraction of this note's drawing, before the bias cells were placed), against 1.1 for the schematic and the plan's 0.7. The mismatch run is therefore cut in periods, to 4.5 ns, which the plan allows; corners and samples stay.
 
-Run: `.ci/run` on a clean clone of commit 2369828 with an empty HOME, under `taskset -c 0,1` (two cores), while another signoff run used the other six cores. The run had not finished when this note was written, so the signoff step is an estimate from its parts:
+Run: `.ci/run` on a clean clone of commit 2369828 with an empty HOME, under `taskset -c 0,1` (two cores), while another signoff run used the other six cores. The run had not finished its faults when this note was written, so that part is an estimate:
 
 | Step | Minutes |
 |---|---|
@@ -434,8 +434,8 @@ Run: `.ci/run` on a clean clone of commit 2369828 with an empty HOME, under `tas
 | Build (`make vco`: the sizer, both extractions, the device library, the three cells and their rules) | about 15 |
 | pytest (804 tests) | 3.8 |
 | signoff: lvs of three cells | 6.6 |
-| signoff: osc, tune and mc (15 transients of 6 ns, 40 of 4.5 ns, extracted) | about 45 by 1.7 core-minutes each |
-| signoff: faults (three builds with extraction, 18 extracted transients, two rule and LVS runs) | about 25 |
-| Total | about 95 |
+| signoff: osc, tune and mc (15 transients of 6 ns, 40 of 4.5 ns, extracted), the spec group as signoff timed it | 72.5 |
+| signoff: faults (three builds with extraction, 18 extracted transients, two rule and LVS runs) | about 25, estimated |
+| Total | about 125 |
 
 The plan's 60 minutes on two cores does not hold. The faults' transients and the 0.05 ps step, which the time-step study still finds too coarse at fast_cold, are the largest items; the budget stays on the pending list (`todo:ci_budget`).
