@@ -98,7 +98,9 @@ backannotate: quarter-extract
 	$(PYTHON) -m ondloopsizer.backannotate --schematic cells/vco.spice --quarter build/extract/vco_quarter.spice \
 		--corner tt --out build/backannotate
 
-characterise: size
+characterise: block-extract
+	$(PYTHON) -m ondloopsizer.convergence --schematic cells/vco.spice --extracted build/extract/vco.spice \
+		--out build/studies
 	$(PYTHON) -m ondloopsizer.studies all --netlist cells/vco.spice --out build/studies
 
 test: $(VENV)

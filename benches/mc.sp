@@ -1,4 +1,4 @@
-* mc: VCO transient of 4.5 ns at vtune 1.65 V, one mismatch sample a run
+* mc: VCO transient at vtune 1.65 V, one mismatch sample a run
 .param vtune=1.65
 vvcc vcc 0 {vdd}
 vvt vtune 0 {vtune}
@@ -26,12 +26,12 @@ ikick1 0 xdut.base1 pulse(0 1m 8.8194p 0.5p 0.5p 1p 1)
 ikick2 0 xdut.base2 pulse(0 1m 11.2500p 0.5p 0.5p 1p 1)
 ikick3 0 xdut.base3 pulse(0 1m 15.0694p 0.5p 0.5p 1p 1)
 
-.option method=gear
+.include benches/transient.spice
 
 .control
 alterparam vtune = 1.65
 reset
-tran 0.05p 4.5n 3.8n 0.05p
+run
 write osc_1.raw
 .endc
 .end

@@ -26,16 +26,16 @@ ikick1 0 xdut.base1 pulse(0 1m 8.8194p 0.5p 0.5p 1p 1)
 ikick2 0 xdut.base2 pulse(0 1m 11.2500p 0.5p 0.5p 1p 1)
 ikick3 0 xdut.base3 pulse(0 1m 15.0694p 0.5p 0.5p 1p 1)
 
-.option method=gear
+.include benches/transient.spice
 
 .control
 alterparam vtune = 0.5
 reset
-tran 0.05p 6n 5.3n 0.05p
+run
 write tune_1.raw
 alterparam vtune = 2.8
 reset
-tran 0.05p 6n 5.3n 0.05p
+run
 write tune_2.raw
 .endc
 .end

@@ -22,16 +22,23 @@ class Corner:
     cap: str = "typ"
     hbt: str = "typ"
 
-    def models(self):
+    def models(self, mismatch=False):
         """The .lib lines of the kit's models at this corner, as the sign-off decks load them."""
-        return [f".lib cornerMOSlv.lib mos_{self.process}",
-                f".lib cornerMOShv.lib mos_{self.process}",
-                f".lib cornerRES.lib res_{self.res}",
-                f".lib cornerCAP.lib cap_{self.cap}",
-                f".lib cornerHBT.lib hbt_{self.hbt}"]
+        suffix = "_mismatch" if mismatch else ""
+        return [f".lib cornerMOSlv.lib mos_{self.process}{suffix}",
+                f".lib cornerMOShv.lib mos_{self.process}{suffix}",
+                f".lib cornerRES.lib res_{self.res}{suffix}",
+                f".lib cornerCAP.lib cap_{self.cap}{suffix}",
+                f".lib cornerHBT.lib hbt_{self.hbt}{suffix}"]
 
-    def header(self):
-        return "\n".join(self.models() + [f".temp {self.temp:g}", f".param vdd={self.vdd:g}"]) + "\n"
+    def header(self, sample=None):
+        """The corner's models, temperature and supply; a mismatch sample draws with its number as the seed,
+        as the sign-off's samples do."""
+        if sample is not None and (isinstance(sample, bool) or not isinstance(sample, int) or sample < 1):
+            raise CornerError(f"a mismatch sample is a whole number from 1, not {sample!r}")
+        seed = [] if sample is None else [f".option seed={sample}"]
+        return "\n".join(self.models(sample is not None) + seed + [f".temp {self.temp:g}",
+                                                                  f".param vdd={self.vdd:g}"]) + "\n"
 
 
 def read(path=LIMITS):

@@ -8,10 +8,19 @@ from . import kit
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
+FAILED = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|no such vector", re.M)
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def processors():
+    """The processors that this process may run on, which a taskset narrows and os.cpu_count does not see."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
 
 
 def environment():
@@ -40,9 +49,21 @@ def run(deck_text, folder, name="deck", timeout=600):
         raise SimulationError(f"{deck} ran past {timeout} s") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.out").write_text(log)
-    if done.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|no such vector", log, re.M):
+    if done.returncode != 0 or FAILED.search(log):
         raise SimulationError(f"ngspice failed on {deck}, see {folder / (name + '.out')}")
     return log
+
+
+def finished(deck_text, folder, name="deck"):
+    """The log of an earlier run of the same deck in the folder, or None where there is none or it failed."""
+    folder = Path(folder)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.out"
+    if not deck.is_file() or not log.is_file() or deck.read_text() != deck_text:
+        return None
+    text = log.read_text()
+    if FAILED.search(text):
+        return None
+    return text
 
 
 def figures(log):

@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -27,8 +26,7 @@ REFERENCE_VARACTOR_UM = 10.0
 MAX_VARACTOR_UM = 400.0
 BAND_TOLERANCE = 3e-3
 BAND_CORNERS = ("tt", "slow_hot", "fast_cold")
-TRANSIENT_STOP_NS = 3.0
-TRANSIENT_STEP_PS = 0.1
+TRANSIENT_PERIODS = 30
 
 SECTIONS = {
     "core": ("branch_ma", "peak_ft_fraction", "c2_over_c1", "cascode_base_drop_v", "star_drop_v", "load_drop_v",
@@ -302,21 +300,19 @@ SWING_NODES = {"emit": "v(xdut.xq0.emit)", "coll": "v(xdut.xq0.coll)", "tail": "
                "out": "v(out0)", "base": "v(xdut.base0)", "load": "v(load0)"}
 
 
-def transient(bench, sizing, corner, vtune, kicks):
-    """f0 and the peak voltages of quarter 0 in a short transient of the cell, over its last 0.6 ns."""
+def transient(bench, sizing, corner, vtune, kicks, setting):
+    """f0 and the peak voltages of quarter 0 in the osc bench's transient of the cell, over its last periods."""
     saved = " ".join(SWING_NODES.values())
-    body = ("\n".join(kicks) + "\n.option method=gear\n.control\n"
-            f"tran {TRANSIENT_STEP_PS}p {TRANSIENT_STOP_NS}n {TRANSIENT_STOP_NS - 0.6}n {TRANSIENT_STEP_PS}p\n"
-            f"write osc.raw {saved}\n.endc")
+    body = "\n".join([*kicks, *setting.lines(), ".control", "run", f"write osc.raw {saved}", ".endc"])
     _, folder = bench.run("tran", schematic.netlist(sizing, "sizer bench"), corner, body, vtune)
     try:
         time, vectors = waveform.read(folder / "osc.raw", list(SWING_NODES.values()))
-        bounds = waveform.period_bounds(time, vectors[SWING_NODES["load"]], periods=30)
+        bounds = waveform.period_bounds(time, vectors[SWING_NODES["load"]], periods=TRANSIENT_PERIODS)
     except waveform.MeasureError as error:
         raise SizingError(f"the transient at {corner}, vtune {vtune} V: {error}") from None
     inside = (time >= bounds[0]) & (time <= bounds[-1])
     v = {name: vectors[vector][inside] for name, vector in SWING_NODES.items()}
-    return {"frequency": 30 / (bounds[-1] - bounds[0]),
+    return {"frequency": TRANSIENT_PERIODS / (bounds[-1] - bounds[0]),
             "tail_vce_peak_v": float(np.max(v["emit"] - v["tail"])), "tail_vce_least_v": float(np.min(v["emit"] - v["tail"])),
             "core_vce_peak_v": float(np.max(v["coll"] - v["emit"])), "cascode_vce_peak_v": float(np.max(v["out"] - v["coll"])),
             "vbc_peak_v": float(np.max(v["base"] - v["coll"]))}
@@ -325,14 +321,15 @@ def transient(bench, sizing, corner, vtune, kicks):
 def band_frequencies(bench, sizing, ends):
     """Transients at both tuning ends and mid tuning at every corner. The band uses the ends; the headroom uses all."""
     jobs = [(corner, end, vtune) for corner in BAND_CORNERS for end, vtune in ends.items()]
-    # The start is the osc bench's own kick, so that the sizer sees the state that the bench measures.
+    # The osc bench's own kick and transient setting, so that the sizer sees the state that the bench measures
     try:
-        kicks = studies.kick_lines(studies.read_bench())
+        osc = studies.read_bench()
     except studies.StudyError as error:
         raise SizingError(str(error)) from None
-    workers = max(1, min(len(jobs), os.cpu_count() or 1))
+    kicks = studies.kick_lines(osc)
+    workers = max(1, min(len(jobs), ngspice.processors()))
     with ThreadPoolExecutor(workers) as pool:
-        found = list(pool.map(lambda job: transient(bench, sizing, job[0], job[2], kicks), jobs))
+        found = list(pool.map(lambda job: transient(bench, sizing, job[0], job[2], kicks, osc.setting), jobs))
     result = {corner: {} for corner in BAND_CORNERS}
     for (corner, end, _), run in zip(jobs, found):
         result[corner][end] = run

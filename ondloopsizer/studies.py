@@ -3,7 +3,6 @@ import dataclasses
 import hashlib
 import json
 import math
-import os
 import re
 import sys
 import time as clock
@@ -13,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners as cornerlib
-from . import kit, ngspice, post, schematic, spiral, waveform
+from . import kit, ngspice, post, schematic, spiral, transient, waveform
 from .waveform import MeasureError
 
 GENERATOR = "python -m ondloopsizer.studies"
@@ -27,10 +26,7 @@ OUTPUTS = ("v(load0)", "v(load90)", "v(load180)", "v(load270)")
 CENTRE_HZ = 80e9
 RUN_TIMEOUT_S = 3600
 
-# TIME STEP
 NOMINAL_VTUNE = 1.65
-FREQUENCY_LIMIT_PCT = 0.1
-QUADRATURE_LIMIT_DEG = 0.2
 
 # MODES
 TUNING_ENDS = (0.5, 2.8)
@@ -63,18 +59,15 @@ STAR_RATIOS = (0.85, 1.15)             # in-phase resonance against the middle o
 STAR_VTUNES = (TUNING_ENDS[0], NOMINAL_VTUNE, TUNING_ENDS[1])
 STAR_WITHIN_DEG = 3.0
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
 class StudyError(RuntimeError):
     pass
 
 
 def spice_number(word):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.strip().lower())
-    if not match:
-        raise StudyError(f"{word!r} is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    try:
+        return transient.spice_number(word)
+    except transient.SettingError as error:
+        raise StudyError(str(error)) from None
 
 
 # NETLIST
@@ -337,32 +330,28 @@ def hbt_settings(netlist_text):
 # BENCH
 
 @dataclasses.dataclass(frozen=True)
-class Transient:
-    step: float                # s
-    stop: float
-    start: float
-    maximum: float
-
-    def line(self):
-        return f"tran {self.step * 1e12:g}p {self.stop * 1e9:g}n {self.start * 1e9:g}n {self.maximum * 1e12:g}p"
-
-
-@dataclasses.dataclass(frozen=True)
 class Bench:
-    elements: tuple            # every line but the title, the kick, the control block and .end
+    elements: tuple            # every line but the title, the setting, the kick, the control block and .end
     kicks: tuple               # (base index, line prefix before the delay, delay in s, rest of the line)
-    transient: Transient
+    setting: transient.Setting
 
 
 KICK = re.compile(r"^(ikick\w*\s+\S+\s+xdut\.base(\d)\s+pulse\(\s*\S+\s+\S+\s+)(\S+)(.*)$", re.I)
+INCLUDE = re.compile(r"^\.include\s+[\"']?(\S+?)[\"']?\s*$", re.I)
+OWN_SETTING = re.compile(r"^\.(tran\b|options?\b.*\b(method|reltol)\s*=)", re.I)
 
 
-def read_bench(path=BENCH):
+def read_bench(path=BENCH, setting_path=transient.SETTING):
+    """The bench's elements and kick, with the transient setting that it includes."""
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"{path} does not exist")
+    try:
+        setting = transient.read(setting_path)
+    except transient.SettingError as error:
+        raise StudyError(str(error)) from None
     lines = path.read_text().splitlines()[1:]
-    elements, kicks, control, inside = [], [], [], False
+    elements, kicks, control, includes, inside = [], [], [], [], False
     for line in lines:
         stripped = line.strip().lower()
         if stripped == ".control":
@@ -370,23 +359,35 @@ def read_bench(path=BENCH):
         elif stripped == ".endc":
             inside = False
         elif inside:
-            control.append(line.strip())
+            control.append(stripped)
         elif stripped == ".end":
             break
         elif match := KICK.match(line.strip()):
             kicks.append((int(match.group(2)), match.group(1), spice_number(match.group(3)), match.group(4)))
+        elif (match := INCLUDE.match(line.strip())) and Path(match.group(1)).name == transient.SETTING.name:
+            # signoff and ngspice resolve the include from the project's root
+            if Path(match.group(1)) != transient.SETTING:
+                raise StudyError(f"{path} includes {match.group(1)}, not the setting {transient.SETTING}")
+            includes.append(match.group(1))
+        elif OWN_SETTING.match(line.strip()):
+            raise StudyError(f"{path} sets its own transient or tolerance: {line.strip()}")
         elif not stripped.startswith("*"):
             elements.append(line)
     if sorted(kick[0] for kick in kicks) != [0, 1, 2, 3]:
         raise StudyError(f"{path} does not kick base0 to base3 once each")
-    if not any(re.match(r"\.option.*\bmethod\s*=\s*gear\b", line.strip(), re.I) for line in elements):
-        raise StudyError(f"{path} does not integrate with gear")
+    if len(includes) != 1:
+        raise StudyError(f"{path} includes the transient setting {transient.SETTING} {len(includes)} times, "
+                         "once is needed")
     if not any(re.match(r"\.param\s+vtune\s*=", line.strip(), re.I) for line in elements):
         raise StudyError(f"{path} has no .param vtune")
-    transients = [line.split()[1:] for line in control if line.lower().startswith("tran ")]
-    if not transients or len(transients[0]) != 4 or any(words != transients[0] for words in transients):
-        raise StudyError(f"{path} has no single tran line of step, stop, start and maximum step")
-    return Bench(tuple(elements), tuple(sorted(kicks)), Transient(*(spice_number(word) for word in transients[0])))
+    commands = [line.split()[0] for line in control if line]
+    if any(re.match(r"options?\b.*\b(method|reltol)\s*=", line) for line in control):
+        raise StudyError(f"{path} sets its own method or tolerance in its control block")
+    if "tran" in commands:
+        raise StudyError(f"{path} runs a tran command of its own instead of the setting's .tran")
+    if "run" not in commands:
+        raise StudyError(f"{path} never runs the setting's transient")
+    return Bench(tuple(elements), tuple(sorted(kicks)), setting)
 
 
 def kick_lines(bench, delays=None):
@@ -406,12 +407,12 @@ def in_phase_delays(bench, first_pair):
     return {base: start + (half if base >= 2 else 0.0) + (0.0 if base in lead else ORDER_DELAY) for base in range(4)}
 
 
-def deck(bench, title, corner, netlist_name, vtune, kicks, transient):
+def deck(bench, title, corner, netlist_name, vtune, kicks, setting, sample=None):
     elements = [re.sub(r"^(\s*\.param\s+vtune\s*=\s*)\S+", rf"\g<1>{vtune:g}", line, flags=re.I)
                 for line in bench.elements]
-    return "\n".join([f"* {title}", corner.header().rstrip("\n"), f".include {INDUCTOR_MODEL.resolve()}",
-                      f".include {netlist_name}", *elements, *kicks, "", ".control", transient.line(),
-                      f"write tran.raw {' '.join(OUTPUTS)}", ".endc", ".end", ""])
+    return "\n".join([f"* {title}", corner.header(sample).rstrip("\n"), f".include {INDUCTOR_MODEL.resolve()}",
+                      f".include {netlist_name}", *elements, *kicks, *setting.lines(), "", ".control", "run",
+                      "rusage traniter", f"write tran.raw {' '.join(OUTPUTS)}", ".endc", ".end", ""])
 
 
 # RUNS
@@ -424,37 +425,52 @@ class Run:
     vtune: float
     netlist: str
     kicks: list
-    transient: Transient
+    setting: transient.Setting
     measure: object            # callable on (time, outputs) that gives a dict
     settings: dict = dataclasses.field(default_factory=dict)
+    sample: int = None         # mismatch sample, whose seed is its number
 
     @property
     def cost(self):
-        return (self.transient.stop - self.transient.start / 2) / self.transient.maximum
+        return self.setting.cost
 
 
-def execute(run, bench, corners, out):
+def execute(run, bench, corners, out, reuse=False):
+    """One run in its own folder. With reuse, a folder that already holds the same deck and netlist with a
+    finished log and its raw file is read again instead of simulated."""
     folder = Path(out) / run.study / run.name
     started = clock.monotonic()
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "vco.spice").write_text(run.netlist)
         text = deck(bench, f"{run.study} {run.name}", corners[run.corner], "vco.spice", run.vtune, run.kicks,
-                    run.transient)
-        ngspice.run(text, folder, name="tran", timeout=RUN_TIMEOUT_S)
+                    run.setting, run.sample)
+        netlist = folder / "vco.spice"
+        log = None
+        if reuse and netlist.is_file() and netlist.read_text() == run.netlist and (folder / "tran.raw").is_file():
+            log = ngspice.finished(text, folder, name="tran")
+        if log is None:
+            netlist.write_text(run.netlist)
+            log = ngspice.run(text, folder, name="tran", timeout=RUN_TIMEOUT_S)
         time, vectors = waveform.read(folder / "tran.raw", list(OUTPUTS))
         result = run.measure(time, [vectors[name] for name in OUTPUTS])
-        return {"ok": True, "result": result, "wall_s": round(clock.monotonic() - started, 1), "folder": str(folder)}
+        return {"ok": True, "result": result, "iterations": iterations(log),
+                "wall_s": round(clock.monotonic() - started, 1), "folder": str(folder)}
     except (ngspice.SimulationError, MeasureError, StudyError, OSError) as error:
         return {"ok": False, "error": str(error), "wall_s": round(clock.monotonic() - started, 1), "folder": str(folder)}
 
 
-def run_all(runs, bench, corners, out):
-    """Every run on its own ngspice thread, at most one a processor, the longest first."""
+def iterations(log):
+    """The transient's Newton iterations, as ngspice counts them, or None where the log gives no count."""
+    found = re.findall(r"^\s*Transient iterations\s*=\s*(\d+)\s*$", log, re.M)
+    return int(found[-1]) if found else None
+
+
+def run_all(runs, bench, corners, out, jobs=None, reuse=False):
+    """Every run on its own ngspice thread, at most jobs at once (one a processor by default), the longest first."""
     order = sorted(range(len(runs)), key=lambda k: -runs[k].cost)
-    workers = max(1, min(len(runs), os.cpu_count() or 1))
+    workers = max(1, min(len(runs), jobs or ngspice.processors()))
     with ThreadPoolExecutor(workers) as pool:
-        futures = {k: pool.submit(execute, runs[k], bench, corners, out) for k in order}
+        futures = {k: pool.submit(execute, runs[k], bench, corners, out, reuse) for k in order}
         return [futures[k].result() for k in range(len(runs))]
 
 
@@ -552,16 +568,6 @@ def star_measure(time, outputs):
 
 # VERDICTS
 
-def step_verdict(coarse, fine):
-    """Shifts from the bench's step to half of it, and whether both stay under their limits."""
-    shift_pct = 100 * (fine["f0_ghz"] / coarse["f0_ghz"] - 1)
-    error_shift = fine["quad_err_deg"] - coarse["quad_err_deg"]
-    return {"f0_shift_pct": shift_pct, "quad_err_shift_deg": error_shift,
-            "same_sequence": fine["sequence"] == coarse["sequence"],
-            "pass": bool(abs(shift_pct) < FREQUENCY_LIMIT_PCT and abs(error_shift) < QUADRATURE_LIMIT_DEG
-                         and fine["sequence"] == coarse["sequence"])}
-
-
 def band_verdict(frequencies_ghz):
     """The band rows at one corner from f0 at the two tuning ends."""
     figures = {"f_min_ghz": min(frequencies_ghz), "f_max_ghz": max(frequencies_ghz)}
@@ -589,76 +595,15 @@ class Study:
     evaluate: object           # callable on the run results that gives (results, Markdown lines, passed)
 
 
-def timestep_study(netlist, bench, corners):
-    coarse = bench.transient
-    fine = dataclasses.replace(coarse, step=coarse.step / 2, maximum=coarse.maximum / 2)
-    runs = []
-    for corner in corners:
-        for label, transient in (("coarse", coarse), ("fine", fine)):
-            runs.append(Run("timestep", f"{corner}_{label}", corner, NOMINAL_VTUNE, netlist, kick_lines(bench),
-                            transient, steady, {"maximum_step_ps": transient.maximum * 1e12}))
-    if "tt" in corners:
-        runs.append(Run("timestep", "tt_nqs", "tt", NOMINAL_VTUNE, with_nqs(netlist), kick_lines(bench), coarse,
-                        steady, {"sw_nqs": 1, "maximum_step_ps": coarse.maximum * 1e12}))
-    hbt = hbt_settings(netlist)
-
-    def evaluate(results):
-        found = {run.name: result["result"] for run, result in zip(runs, results)}
-        rows, lines = {}, [
-            f"Every run is the osc bench at vtune {NOMINAL_VTUNE:g} V, {coarse.stop * 1e9:g} ns with gear, measured over "
-            f"the last {waveform.PERIODS} periods. Halving the step passes when f0 moves by under "
-            f"{FREQUENCY_LIMIT_PCT:g}%, the quadrature error by under {QUADRATURE_LIMIT_DEG:g} deg and the sequence "
-            "stays the same.", "",
-            f"| Corner | f0 at {coarse.maximum * 1e12:g} ps (GHz) | f0 at {fine.maximum * 1e12:g} ps (GHz) | Shift (%) "
-            f"| Error at {coarse.maximum * 1e12:g} ps (deg) | Error at {fine.maximum * 1e12:g} ps (deg) "
-            "| Shift (deg) | Sequence | Result |",
-            "|---|---|---|---|---|---|---|---|---|"]
-        for corner in corners:
-            a, b = found[f"{corner}_coarse"], found[f"{corner}_fine"]
-            verdict = step_verdict(a, b)
-            rows[corner] = {"coarse": a, "fine": b, **verdict}
-            sequences = sequence_text(a["sequence"]) if verdict["same_sequence"] else \
-                f"{sequence_text(a['sequence'])} / {sequence_text(b['sequence'])}"
-            lines.append(f"| {corner} | {a['f0_ghz']:.3f} | {b['f0_ghz']:.3f} | {verdict['f0_shift_pct']:+.4f} "
-                         f"| {a['quad_err_deg']:.3f} | {b['quad_err_deg']:.3f} | {verdict['quad_err_shift_deg']:+.3f} "
-                         f"| {sequences} | {verdict_text(verdict['pass'])} |")
-        passed = all(row["pass"] for row in rows.values())
-
-        lines += ["", f"The bench and the cell leave the {HBT} switches at the kit's defaults unless the table says "
-                  "otherwise.", "",
-                  "| Switch | Kit default | On the netlist's lines | Model parameter it scales |", "|---|---|---|---|"]
-        for key, switched in (("selft", "rth"), ("sw_nqs", "td")):
-            on_lines = ", ".join(hbt["netlist"][key]) or "not set"
-            lines.append(f"| {key} | {hbt['defaults'][key]} | {on_lines} | {switched} = {hbt['switched'][switched]} |")
-        rth = ", ".join(f"{value:g} at {nx}" for nx, value in hbt["rth_k_per_w"].items())
-        lines += ["", f"With the defaults rth is {rth} (kelvin per watt) and td is {hbt['td_s']['sw_nqs=0']:g} s. "
-                  f"sw_nqs=1 sets td to {hbt['td_s']['sw_nqs=1'] * 1e12:g} ps."]
-        nqs = None
-        if "tt_nqs" in found:
-            base, moved = found["tt_coarse"], found["tt_nqs"]
-            nqs = {"kit": base, "sw_nqs": moved, "f0_shift_pct": 100 * (moved["f0_ghz"] / base["f0_ghz"] - 1),
-                   "quad_err_shift_deg": moved["quad_err_deg"] - base["quad_err_deg"]}
-            lines += ["", f"| tt at {coarse.maximum * 1e12:g} ps | f0 (GHz) | Quadrature error (deg) | Sequence |",
-                      "|---|---|---|---|",
-                      f"| kit defaults | {base['f0_ghz']:.3f} | {base['quad_err_deg']:.3f} | {sequence_text(base['sequence'])} |",
-                      f"| sw_nqs=1 on every {HBT} | {moved['f0_ghz']:.3f} | {moved['quad_err_deg']:.3f} "
-                      f"| {sequence_text(moved['sequence'])} |",
-                      f"| shift | {nqs['f0_shift_pct']:+.3f}% | {nqs['quad_err_shift_deg']:+.3f} | |"]
-        lines += ["", f"Time step study: {verdict_text(passed)}."]
-        return {"corners": rows, "hbt": hbt, "nqs": nqs, "pass": passed}, lines, passed
-
-    return Study("timestep", runs, evaluate)
-
-
 def modes_study(netlist, bench, corners):
-    transient = Transient(bench.transient.step, MODES_STOP, MODES_START, bench.transient.maximum)
+    setting = dataclasses.replace(bench.setting, stop=MODES_STOP, start=MODES_START)
     runs = []
     for corner in corners:
         for vtune in TUNING_ENDS:
             for first in ("A", "B"):
                 delays = in_phase_delays(bench, first)
                 runs.append(Run("modes", f"{corner}_{vtune:g}V_pair_{first.lower()}_first", corner, vtune, netlist,
-                                kick_lines(bench, delays), transient, modes_measure,
+                                kick_lines(bench, delays), setting, modes_measure,
                                 {"first_pair": first, "delays_ps": {f"base{k}": round(t * 1e12, 4)
                                                                     for k, t in delays.items()}}))
 
@@ -690,7 +635,7 @@ def modes_study(netlist, bench, corners):
 
 def greenhouse_study(netlist, bench, corners):
     edited, coil = greenhouse_netlist(netlist, coil_defaults())
-    runs = [Run("greenhouse", f"{corner}_{vtune:g}V", corner, vtune, edited, kick_lines(bench), bench.transient,
+    runs = [Run("greenhouse", f"{corner}_{vtune:g}V", corner, vtune, edited, kick_lines(bench), bench.setting,
                 steady) for corner in corners for vtune in TUNING_ENDS]
 
     def evaluate(results):
@@ -701,7 +646,7 @@ def greenhouse_study(netlist, bench, corners):
                  f"{coil['greenhouse_ph']:.2f} pH against a current-sheet Leff of {coil['leff_drawn_ph']:.2f} pH at "
                  f"{COIL_FREQUENCY_HZ / 1e9:g} GHz. The runs put d = {coil['d_greenhouse_um']:g} um on the tank coil "
                  f"line, where the current-sheet Leff is {coil['leff_greenhouse_ph']:.2f} pH. Each run is the osc "
-                 f"bench, {bench.transient.stop * 1e9:g} ns.", "",
+                 f"bench, {bench.setting.stop * 1e9:g} ns.", "",
                  "| Corner | " + " | ".join(f"f at {vtune:g} V (GHz)" for vtune in TUNING_ENDS) + " | "
                  + " | ".join(f"{figure[:-4]} {'>=' if sense == 'min' else '<='} {limit:g}"
                               for _, figure, sense, limit in BAND_ROWS) + " |",
@@ -748,7 +693,7 @@ def star_study(netlist, bench, corners, sizing, sizing_path=SIZING):
     capacitors.sort(key=lambda row: row["drawn_ff"])
     points = [(corner, vtune) for corner in corners for vtune in STAR_VTUNES]
     runs = [Run("star", f"{row['key']}_{corner}_{vtune:g}V", corner, vtune, copies[row["key"]], kick_lines(bench),
-                bench.transient, star_measure, {"capacitor": row["key"]})
+                bench.setting, star_measure, {"capacitor": row["key"]})
             for row in capacitors for corner, vtune in points]
 
     def evaluate(results):
@@ -767,7 +712,7 @@ def star_study(netlist, bench, corners, sizing, sizing_path=SIZING):
                  "|---|---|---|---|---|---|"]
         lines += [f"| {star_label(row)} | {row['target_ff']:.3f} | {row['side_um']:g} | {row['drawn_ff']:.3f} "
                   f"| {row['resonance_ghz']:.2f} | {row['ratio']:.4f} |" for row in capacitors]
-        lines += ["", f"Every run is the osc bench with its own kick and tran line, {bench.transient.stop * 1e9:g} ns. "
+        lines += ["", f"Every run is the osc bench with its own kick and tran line, {bench.setting.stop * 1e9:g} ns. "
                   f"A cell holds the quadrature error in degrees over the last {waveform.PERIODS} periods, with the "
                   "sequence where it is not 0, 90, 180, 270, or why the waveform gives no figure. The last column "
                   f"counts the measured points under {STAR_WITHIN_DEG:g} deg. The study sets no limit.", "",
@@ -789,7 +734,7 @@ def star_study(netlist, bench, corners, sizing, sizing_path=SIZING):
     return Study("star", runs, evaluate)
 
 
-BUILDERS = {"timestep": timestep_study, "modes": modes_study, "greenhouse": greenhouse_study, "star": star_study}
+BUILDERS = {"modes": modes_study, "greenhouse": greenhouse_study, "star": star_study}
 
 
 # REPORT
@@ -846,7 +791,7 @@ def write_study(study, results, out, command, pool, netlist):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR, description="Run the VCO characterisation studies: time step, "
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="Run the VCO characterisation studies: "
                                      "in-phase start-up modes, the band with the Greenhouse coil inductance and the "
                                      "star termination.")
     parser.add_argument("study", choices=[*BUILDERS, "all"])
@@ -877,7 +822,7 @@ def main(argv=None):
     runs = [run for study in studies for run in study.runs]
     started = clock.monotonic()
     results = run_all(runs, bench, specification, out)
-    pool = {"runs": len(runs), "workers": max(1, min(len(runs), os.cpu_count() or 1)),
+    pool = {"runs": len(runs), "workers": max(1, min(len(runs), ngspice.processors())),
             "wall_s": round(clock.monotonic() - started, 1)}
 
     code, position = 0, 0

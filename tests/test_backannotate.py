@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import os
 import re
@@ -296,8 +297,8 @@ def test_the_command_tabulates_every_run_and_its_shift(tmp_path, monkeypatch, ca
     # decks
     bench = studies.read_bench()
     assert len(decks) == 18 and busy["most"] <= 2
-    assert all(bench.transient.line() in deck and all(kick in deck for kick in studies.kick_lines(bench))
-               for deck in decks)
+    assert all(bench.setting.option_line() in deck and bench.setting.tran_line() in deck
+               and all(kick in deck for kick in studies.kick_lines(bench)) for deck in decks)
     assert sorted(out.joinpath("netlists").iterdir()) == [out / "netlists" / f"{name}.spice"
                                                           for name in ("all", "schematic", "xq0", "xq1", "xq2", "xq3")]
 
@@ -341,7 +342,7 @@ def test_a_run_that_gives_no_figure_fails_the_command_and_is_named(tmp_path, mon
 
 def short_outputs(text, name, folder):
     bench = studies.read_bench()
-    short = studies.Transient(bench.transient.step, 30e-12, 0.0, bench.transient.maximum)
+    short = dataclasses.replace(bench.setting, stop=30e-12, start=0.0)
     run = studies.Run("runs", name, "tt", 1.65, text, studies.kick_lines(bench), short,
                       lambda time, outputs: {"time": time, "outputs": outputs}, {"netlist": name})
     found = studies.execute(run, bench, backannotate.cornerlib.read(), folder)

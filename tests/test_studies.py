@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ondloopsizer import schematic, spiral, studies, waveform
+from ondloopsizer import schematic, spiral, studies, transient, waveform
 from ondloopsizer.waveform import MeasureError
 
 ROOT = Path(__file__).parent.parent
@@ -110,30 +110,6 @@ def test_a_run_without_oscillation_cannot_be_measured():
         studies.modes_measure(time, flat)
     with pytest.raises(MeasureError):
         studies.steady(time, flat)
-
-
-# TIME STEP VERDICT
-
-def step(f0_ghz=80.0, error_deg=1.0, sequence=1):
-    return {"f0_ghz": f0_ghz, "quad_err_deg": error_deg, "sequence": sequence}
-
-
-@pytest.mark.parametrize("shift_pct, passed", [(0.0999, True), (0.1001, False), (-0.0999, True), (-0.1001, False)])
-def test_the_step_verdict_on_the_frequency_limit(shift_pct, passed):
-    verdict = studies.step_verdict(step(), step(f0_ghz=80.0 * (1 + shift_pct / 100)))
-    assert verdict["f0_shift_pct"] == pytest.approx(shift_pct)
-    assert verdict["pass"] is passed
-
-
-@pytest.mark.parametrize("shift_deg, passed", [(0.199, True), (0.201, False), (-0.199, True), (-0.201, False)])
-def test_the_step_verdict_on_the_quadrature_limit(shift_deg, passed):
-    verdict = studies.step_verdict(step(), step(error_deg=1.0 + shift_deg))
-    assert verdict["quad_err_shift_deg"] == pytest.approx(shift_deg)
-    assert verdict["pass"] is passed
-
-
-def test_the_step_verdict_fails_on_a_changed_sequence():
-    assert studies.step_verdict(step(), step(sequence=-1))["pass"] is False
 
 
 # GREENHOUSE EDIT
@@ -247,7 +223,7 @@ def test_a_run_whose_raw_is_missing_or_flat_gives_no_result(tmp_path, monkeypatc
     monkeypatch.chdir(ROOT)
     bench = studies.read_bench()
     corners = {"tt": studies.cornerlib.Corner("tt", "tt", 3.3, 27.0)}
-    run = studies.Run("greenhouse", "tt_0.5V", "tt", 0.5, NETLIST, studies.kick_lines(bench), bench.transient,
+    run = studies.Run("greenhouse", "tt_0.5V", "tt", 0.5, NETLIST, studies.kick_lines(bench), bench.setting,
                       studies.steady)
     monkeypatch.setattr(studies.ngspice, "run", lambda text, folder, name, timeout: "")
     result = studies.execute(run, bench, corners, tmp_path)
@@ -277,8 +253,10 @@ def test_the_in_phase_kicks_follow_the_pair_order(monkeypatch):
 
 def test_the_bench_gives_the_signoff_transient(monkeypatch):
     monkeypatch.chdir(ROOT)
-    transient = studies.read_bench().transient
-    assert f"\n{transient.line()}\n" in (ROOT / "benches" / "osc.sp").read_text()
+    setting = studies.read_bench().setting
+    assert setting == transient.read(ROOT / "benches" / "transient.spice")
+    assert "\n.include benches/transient.spice\n" in (ROOT / "benches" / "osc.sp").read_text()
+    assert setting.tran_line() in (ROOT / "benches" / "transient.spice").read_text().splitlines()
     assert studies.kick_lines(studies.read_bench())[1] == "ikick1 0 xdut.base1 pulse(0 1m 8.8194p 0.5p 0.5p 1p 1)"
 
 

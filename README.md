@@ -13,7 +13,8 @@ On a machine with the tools below, these two commands set up the Python environm
                        # rules, its extraction and the current-density check, on designs/vco.toml
     make density       # the current-density check of every banded HBT on the extracted VCO, at tt
     make test          # the tests
-    make characterise  # time-step, start-up mode, S-termination and Greenhouse studies of the VCO, into build/studies (not run in CI)
+    make characterise  # convergence study of the transient setting on the schematic and the extracted VCO, then the
+                       # start-up mode, S-termination and Greenhouse studies, into build/studies (not run in CI)
     make backannotate  # the osc bench at tt with the extracted quarter in the schematic, into build/backannotate (not run in CI;
                        # it exits 1 when a run gives no figure)
 
@@ -39,10 +40,10 @@ The Python packages are numpy, scipy, sympy, spicelib, gdstk, klayout and pytest
 
 | Folder | Contents |
 |---|---|
-| `ondloopsizer/` | the package: kit access, ngspice runs, HBT sweep, ITF stack, coil model, varactor sweep, VCO sizer and schematic, waveform measures, studies, device library and layout, layout rules, extraction, wiring budget, back-annotation, command line |
+| `ondloopsizer/` | the package: kit access, ngspice runs, HBT sweep, ITF stack, coil model, varactor sweep, VCO sizer and schematic, transient setting, waveform measures, convergence and other studies, device library and layout, layout rules, extraction, wiring budget, back-annotation, command line |
 | `designs/` | design inputs with the default specification |
 | `cells/` | generated schematic netlists, with their generator in the first line |
-| `benches/` | the ngspice decks of the osc, tune and mc benches; their post scripts are `python -m ondloopsizer.post` |
+| `benches/` | the ngspice decks of the osc, tune and mc benches and `transient.spice`, the one transient setting (method, tolerance, step and length) that they include; their post scripts are `python -m ondloopsizer.post` |
 | `models/` | our `inductor2` subcircuit |
 | `signoff/` | the configuration, the copied limits files and `pending` |
 | `doc/` | the HBT, coil and VCO notes and the design-review table |
