@@ -21,8 +21,11 @@ them; rows 27 to 31 quote the outside reviewer's own runs. Rows 32 on come from
 drawing and extracting the quarter cell. Their failing cases were seen on the
 drawing in progress, with the kit's LVS deck, our extraction and the
 back-annotation runner, and the first drawing's netlists were not kept. Rows
-39 on come from drawing and extracting the whole VCO, with the kit's decks, our
-extraction and the density check on the drawing in progress.
+39 to 46 come from drawing and extracting the whole VCO, with the kit's decks,
+our extraction and the density check on the drawing in progress. Rows 47 on
+come from the convergence study of the bench setting (the third review round
+of the plan asked for rows 47 and 48), and their failing cases are the study's
+own runs on the schematic and extraction of commit 8dd3a97.
 
 .. list-table::
    :header-rows: 1
@@ -186,8 +189,9 @@ extraction and the density check on the drawing in progress.
      - Short forms of at least 5.5 ns, started near the wanted state, the
        time step set by the time-step study, and 0.7 core-minutes per
        extracted transient as the budget.
-     - The benches run 6 ns at a 0.1 ps maximum step. The time-step study of
-       the VCO note. CI step times in the closing note of each submission.
+     - The convergence study of the VCO note sets the bench's method,
+       tolerance, step and length (rows 47 and 48). CI step times in the
+       closing note of each submission and in the VCO note.
    * - 17
      - high
      - A degeneration that takes the supply step needs three to four times
@@ -279,9 +283,9 @@ extraction and the density check on the drawing in progress.
        constant of about 5 ns, so f0 was still drifting at the end of the
        6 ns short form and halving the 0.1 ps step moved it by 0.13%.
      - A 5 kohm gate feed and a bench step of 0.05 ps. Halving that step
-       still moves f0 by 0.24% at fast_cold (0.02% and 0.03% at tt and
-       slow_hot), without a trend with the step, so the item stays open.
-     - The time-step study of the VCO note (``todo:timestep_study``).
+       still moved f0 by 0.24% at fast_cold without a trend with the step,
+       which row 47 traced to the default tolerance.
+     - The convergence study of the VCO note (rows 47 and 48).
    * - 27
      - high
      - Outside review of the changed plan: the kit gives every npn13G2 a 10%
@@ -462,3 +466,61 @@ extraction and the density check on the drawing in progress.
        planned.
      - Not fixed.
      - The extraction section of the VCO note.
+   * - 47
+     - high
+     - The osc, tune and mc decks set no tolerance, so ngspice ran them at
+       reltol = 1e-3. Against a 12 ns reference (gear, 0.025 ps, reltol
+       1e-5) that tolerance holds at no step: on the extracted VCO at tt
+       and 1.65 V the first bench (gear, 0.05 ps) reads f0 0.12% low and the
+       quadrature error 2.5 degrees off, and at 0.025 ps f0 reads 2.0% low.
+       The first time-step study's 0.24% at fast_cold was the same fault.
+       Gear at 0.1 ps and reltol 1e-4 also reads f0 0.115% low on the
+       schematic at tt.
+     - One transient setting, ``benches/transient.spice``, from the
+       convergence study over both netlists, three corners, three tuning
+       voltages and four mismatch samples of each: trap, 0.1 ps, reltol
+       1e-4. The osc, tune and mc decks include it, and the sizer, the
+       studies and the back-annotation read it; a bench that sets its own
+       transient or tolerance is refused. Not met in full: no setting of
+       the study holds at every point (``todo:timestep_study``).
+     - The convergence study of the VCO note; ``tests/test_transient.py``
+       (every deck under ``benches/``); ``tests/test_convergence.py``.
+   * - 48
+     - high
+     - The first short form ran 6 ns and the mc bench 4.5 ns. The schematic
+       at fast_cold and 0.5 V still closes on quadrature after 6 ns (1.73
+       degrees at 6 ns, 0.13 degree at 12 ns), and three points locked 30
+       to 65 degrees off quadrature creep by about 0.1 degree per ns. The
+       review's 0.35 saving was measured at tt at 4 ns.
+     - The bench's length is the longest settling time of the counted
+       points against a 12 ns reference, rounded up to 0.5 ns (11 ns), and
+       the cost of the setting is quoted at that length (1.07 of the first
+       bench's Newton iterations). The mc bench runs the osc bench's length
+       again.
+     - The convergence study of the VCO note; the CI cost section of the
+       VCO note.
+   * - 49
+     - medium
+     - f0 keeps falling after the 12 ns reference: on the schematic at tt
+       and 1.65 V from 81.728 GHz at 12 ns to 81.630 GHz at 40 ns, with a
+       time constant of about 20 ns, four times the HBTs' thermal one. With
+       the tuning network's three 2 pF decoupling capacitors at a tenth of
+       their area the drift grew (0.45% over 20 ns) and quickened, so the
+       tuning network's bias nodes take part. The cause is not established.
+     - Not fixed. The 12 ns reference does not cover it, so every f0 read
+       from the benches sits slightly above the oscillator's steady state.
+     - The drift run of the convergence study.
+   * - 50
+     - high
+     - At the points where the pairs lock far from quadrature (the extracted
+       VCO at slow_hot and at fast_cold and 2.8 V, mismatch samples 1 to 4)
+       the quadrature error moves by 0.1 to 1.3 degrees between settings
+       that agree on f0 within 0.03%. There the lock turns about 8.5
+       degrees per percent of pair detuning, so no affordable step holds
+       the error to 0.1 degree, and trap at 0.1 ps misses at 7 of the 18
+       counted points.
+     - Not fixed. A stronger quadrature coupling lowers the sensitivity;
+       until then the row stays open with its misses.
+     - The candidates table of the convergence study;
+       ``todo:timestep_study``.
+

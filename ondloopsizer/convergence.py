@@ -47,7 +47,7 @@ SAMPLE_VTUNE = 1.65
 GRID_POINTS = (("schematic", "tt", 1.65, None), ("schematic", "fast_cold", 0.5, None),
                ("extracted", "tt", 1.65, None))
 
-# Today's bench before the study, whose cost the choice is quoted against
+# The first bench, whose cost the choice is quoted against
 FIRST = transient.Setting("gear", 1e-3, 0.05e-12, 6e-9, 5.3e-9)
 
 
@@ -66,9 +66,6 @@ class Point:
     def name(self):
         sample = "" if self.sample is None else f"_sample{self.sample}"
         return f"{self.netlist}_{self.corner}_{self.vtune:g}V{sample}"
-
-    def key(self):
-        return (self.netlist, self.corner, self.vtune, self.sample)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -94,7 +91,7 @@ class Grid:
 
 
 def grid():
-    """Every setting of the grid, coarsest first."""
+    """Every setting of the grid, the loosest tolerance and the coarsest step first."""
     return [Grid(method, reltol, step) for reltol, step, method in itertools.product(RELTOLS, STEPS, METHODS)]
 
 
@@ -511,7 +508,9 @@ def report(outcome):
                       f"{deviation_text(compare(moved, finals['schematic_tt_1.65V']))} (f0, error in deg, least "
                       "swing)."]
 
-    lines += ["", f"The study's {outcome['runs']} runs took {outcome['wall_s']:.0f} s of wall time, at most "
+    reused = f" ({outcome['reused']} of them read again from an earlier run of the same deck)" \
+        if outcome["reused"] else ""
+    lines += ["", f"The study's {outcome['runs']} runs{reused} took {outcome['wall_s']:.0f} s of wall time, at most "
               f"{outcome['jobs'] or ngspice.processors()} at once."]
     if outcome["failed"]:
         lines += ["", f"{len(outcome['failed'])} runs failed:", "", "| Run | Error |", "|---|---|"]
@@ -614,7 +613,7 @@ def main(argv=None):
                "settled": settled, "found": found, "bench_found": bench_found, "candidates": chosen_grid,
                "counted": counted, "length": length, "choice": choice, "failed": failed, "nqs": nqs, "hbt": hbt,
                "bench": bench.setting, "runs": len(first) + len(second), "wall_s": wall, "jobs": arguments.jobs,
-               "drift": drift}
+               "drift": drift, "reused": sum(1 for result in first_results + second_results if result.get("reused"))}
     lines, document = report(outcome)
     (out / "convergence.md").write_text("\n".join(lines) + "\n")
     (out / "convergence.json").write_text(json.dumps(document, indent=1) + "\n")

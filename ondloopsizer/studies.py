@@ -448,12 +448,13 @@ def execute(run, bench, corners, out, reuse=False):
         log = None
         if reuse and netlist.is_file() and netlist.read_text() == run.netlist and (folder / "tran.raw").is_file():
             log = ngspice.finished(text, folder, name="tran")
-        if log is None:
+        reused = log is not None
+        if not reused:
             netlist.write_text(run.netlist)
             log = ngspice.run(text, folder, name="tran", timeout=RUN_TIMEOUT_S)
         time, vectors = waveform.read(folder / "tran.raw", list(OUTPUTS))
         result = run.measure(time, [vectors[name] for name in OUTPUTS])
-        return {"ok": True, "result": result, "iterations": iterations(log),
+        return {"ok": True, "result": result, "iterations": iterations(log), "reused": reused,
                 "wall_s": round(clock.monotonic() - started, 1), "folder": str(folder)}
     except (ngspice.SimulationError, MeasureError, StudyError, OSError) as error:
         return {"ok": False, "error": str(error), "wall_s": round(clock.monotonic() - started, 1), "folder": str(folder)}

@@ -145,6 +145,59 @@ def test_nothing_that_holds_gives_no_choice():
     assert convergence.holding(entry(1000)["verdicts"], []) == []
 
 
+# WORST DEVIATION AND BENCH LENGTH
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_worst_deviation_is_the_failing_one_or_the_largest_in_f0(order):
+    small = convergence.compare(figures(f0_ghz=80.04), FIGURES)
+    large = convergence.compare(figures(f0_ghz=79.90), FIGURES)
+    failing = convergence.compare(figures(quad_err_deg=1.2), FIGURES)
+    assert convergence.worst([(small, large)[k] for k in order]) is large
+    assert convergence.worst([(small, failing)[k] for k in order]) is failing
+    missed = convergence.compare({"miss": "not settled"}, FIGURES)
+    assert convergence.worst([(large, missed)[k] for k in order]) is missed
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_the_bench_length_is_the_longest_settling_time_rounded_up(order):
+    settled = {"a": 3.25, "b": 10.75}
+    assert convergence.bench_length(settled, list(order)) == 11.0
+    assert convergence.bench_length({"a": 11.0, "b": 2.0}, list(order)) == 11.0
+    assert convergence.bench_length({"a": 11.25, "b": 2.0}, list(order)) == 11.5
+    assert convergence.bench_length({"a": 1.25, "b": 2.0}, list(order)) == 4.0
+
+
+def test_a_counted_point_without_a_settling_time_is_refused():
+    with pytest.raises(ConvergenceError, match="no settling time"):
+        convergence.bench_length({"a": 3.0}, ["a", "b"])
+    assert convergence.bench_length({}, []) is None
+
+
+def test_a_grid_setting_holds_only_when_every_instant_agrees():
+    history = {4.0: dict(FIGURES), 4.5: dict(FIGURES)}
+    good = {"windows": {4.0: figures(f0_ghz=80.0799), 4.5: figures(f0_ghz=80.0799)}, "iterations_per_ns": 1000}
+    late = {"windows": {4.0: figures(f0_ghz=80.0799), 4.5: figures(f0_ghz=80.0801)}, "iterations_per_ns": 900}
+    found = {("good", "p"): good, ("late", "p"): late}
+    table = convergence.grid_table(["good", "late"], found, {"p": history}, ["p"])
+    stop = round(convergence.GRID_STOP * 1e9, 4)
+    assert table["good"]["verdicts"] == {"p": {stop: True}}
+    assert table["late"]["verdicts"] == {"p": {stop: False}}
+    assert convergence.candidates(table, ["p"]) == ["good"]
+
+
+def test_a_bench_run_must_agree_with_the_reference_at_its_length_and_at_its_end():
+    history = {11.0: figures(quad_err_deg=1.05)}
+    final = dict(FIGURES)
+    near_both = {"windows": {11.0: figures(quad_err_deg=1.04)}, "iterations_per_ns": 1000}
+    near_instant = {"windows": {11.0: figures(quad_err_deg=1.14)}, "iterations_per_ns": 1000}
+    found = {("both", "p"): near_both, ("instant", "p"): near_instant}
+    table = convergence.bench_table(["both", "instant"], found, {"p": history}, {"p": final}, ["p"], 11.0)
+    assert table["both"]["verdicts"] == {"p": {11.0: True}}
+    assert table["instant"]["verdicts"] == {"p": {11.0: False}}
+    verdict = convergence.judged(near_instant, history, final, 11.0)
+    assert verdict["numerical"]["pass"] and not verdict["length"]["pass"]
+
+
 def test_a_run_without_an_iteration_count_has_no_cost():
     assert convergence.cost(8000, 8e-9, 1e-9) == pytest.approx(1000)
     for iterations in (None, 0):

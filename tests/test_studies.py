@@ -236,6 +236,38 @@ def test_a_run_whose_raw_is_missing_or_flat_gives_no_result(tmp_path, monkeypatc
     assert result["ok"] is False and "no oscillation" in result["error"]
 
 
+@pytest.mark.parametrize("log, deck_edit, netlist_edit, reused", [
+    ("Transient iterations = 7\n", "", "", True),
+    ("Error: no such vector\nTransient iterations = 7\n", "", "", False),
+    ("Transient iterations = 7\n", "* another title\n", "", False),
+    ("Transient iterations = 7\n", "", "* another cell\n", False),
+], ids=["same", "failed_log", "other_deck", "other_netlist"])
+def test_a_finished_run_of_the_same_deck_is_read_again_and_no_other(tmp_path, monkeypatch, log, deck_edit,
+                                                                     netlist_edit, reused):
+    monkeypatch.chdir(ROOT)
+    bench = studies.read_bench()
+    corners = {"tt": studies.cornerlib.Corner("tt", "tt", 3.3, 27.0)}
+    run = studies.Run("convergence", "tt_1.65V", "tt", 1.65, NETLIST, studies.kick_lines(bench), bench.setting,
+                      lambda time, outputs: {"samples": len(time)})
+    folder = tmp_path / "convergence" / "tt_1.65V"
+    folder.mkdir(parents=True)
+    deck = studies.deck(bench, "convergence tt_1.65V", corners["tt"], "vco.spice", 1.65, run.kicks, run.setting)
+    (folder / "tran.sp").write_text(deck_edit + deck)
+    (folder / "tran.out").write_text(log)
+    (folder / "vco.spice").write_text(netlist_edit + NETLIST)
+    (folder / "tran.raw").write_text("")
+    simulated = []
+    monkeypatch.setattr(studies.ngspice, "run", lambda text, folder, name, timeout: simulated.append(1) or
+                        "Transient iterations = 9\n")
+    time = np.arange(0, 1e-9, 0.1e-12)
+    monkeypatch.setattr(studies.waveform, "read",
+                        lambda path, names: (time, {name: np.zeros(time.size) for name in names}))
+    result = studies.execute(run, bench, corners, tmp_path, reuse=True)
+    assert result["ok"] and result["reused"] is reused and bool(simulated) is not reused
+    assert result["iterations"] == (7 if reused else 9)
+    assert (folder / "vco.spice").read_text() == NETLIST
+
+
 # BENCH
 
 def test_the_in_phase_kicks_follow_the_pair_order(monkeypatch):

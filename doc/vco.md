@@ -39,14 +39,14 @@ The sizer works in the order of the plan's procedure. Its own ngspice runs each 
 1. Branch current and emitters. Every HBT gets the largest Nx whose current per emitter keeps at least 93% of the peak fT of the sweep. At 6 mA this is Nx = 4 for the core, cascode and tail (1.5 mA per emitter, against the band of 1.38 to 3.0 mA).
 2. Bias. Operating points at tt set the PTAT resistor for 250 uA, the mirror resistor for the tail current, and the divider for the cascode base at vcc less 0.55 V and S at vcc less 1.5 V, with the base currents counted.
 3. C1 and C2. C1 is the core's base-emitter capacitance at its operating point, and C2 is 0.9 times C1.
-4. Band. A varactor sweep at 80 GHz gives the capacitance per um at both ends of the window. Short transients (3 ns) at tt, slow_hot and fast_cold at both tuning ends give the corner spread of each end, and the sizer sets targets at tt that keep 0.6% from every band limit at every corner. It then sets the varactor width and the coupling capacitor from the capacitance that the tank needs at each end, and repeats until both ends lie within 0.3% of their targets.
+4. Band. A varactor sweep at 80 GHz gives the capacitance per um at both ends of the window. Transients at tt, slow_hot and fast_cold at both tuning ends, with the osc bench's kick and transient setting, give the corner spread of each end, and the sizer sets targets at tt that keep 0.6% from every band limit at every corner. It then sets the varactor width and the coupling capacitor from the capacitance that the tank needs at each end, and repeats until both ends lie within 0.3% of their targets.
 5. S network and feed coils. See the section on the S network below. Each feed coil is the one-turn coil that resonates at 2 f0 with the capacitance of its node, measured with the feed coils opened.
 6. Start-up. The impedance into the base of quarter 0 at 80 GHz, with the coils of pair A opened and the varactor branch and bias feeds in place, gives the negative resistance of the core. Its ratio to the coil's series resistance must be at least 2 at slow_hot at both tuning ends, or the sizer stops.
 7. Headroom. Operating points at slow_hot (3.135 V) and fast_cold (3.465 V), with the extremes of the corner transients, give the table below. Any HBT over 1.6 V, or a tail under 0.3 V, stops the sizer.
 
-The sizer's transients use a 0.1 ps step and 3 ns, to keep `make vco` short; the benches use 0.05 ps and 6 ns. The band margin of 0.6% covers the difference: at tt the sizer puts the band at 77.11 to 85.66 GHz and the tune bench measures 77.16 to 85.74 GHz (figures below).
+The sizer's transients are the osc bench's own: its kick and the transient setting that the bench includes (section Bench settings and the convergence study), so the band that the sizer places is the one that the benches measure, without a margin for a coarser run. At tt the sizer puts the band at 77.12 to 85.70 GHz in three steps (at the first setting, 3 ns of gear at 0.1 ps and reltol 1e-3, it was 77.11 to 85.66 GHz).
 
-Output of `make vco` (`build/vco/sizing.json`) on the default design:
+Output of `make vco` (`build/vco/sizing.json`) on the default design, commit 1d646a5:
 
 | Part | Value |
 |---|---|
@@ -55,9 +55,9 @@ Output of `make vco` (`build/vco/sizing.json`) on the default design:
 | C1 (core base-emitter at tt) | 44.1 fF |
 | C2 | 39.7 fF (cap_cmim 5.09 um square) |
 | Varactor | sg13_lv_nmos 39 um / 0.2 um in 39 fingers |
-| Coupling capacitor | 159.5 fF (cap_cmim 10.26 um square) |
+| Coupling capacitor | 159.9 fF (cap_cmim 10.275 um square) |
 | Gate bias, well divider | 0.687 V from vcc, 0.174 of vtune |
-| Star capacitor and feed | 89.9 fF, 300 ohm from the S reference |
+| Star capacitor and feed | 89.8 fF (cap_cmim 7.685 um square), 300 ohm from the S reference |
 | 160 GHz feed coils | square, one turn, w 4 um, s 2 um, d 32.67 um, for 11.4 fF at out160p |
 | Reference, tail mirror | 250 uA PTAT, rppd 288.8 ohm and 409.1 ohm |
 | Supply current at tt (operating point) | 27.5 mA |
@@ -71,45 +71,45 @@ The varactor sweep of the sizer (10 um / 0.2 um in 10 fingers, tt, 80 GHz):
 
 ## Headroom
 
-Operating points of `make vco` at the supply extremes, with the least and largest values of the sizer's 3 ns transients at both tuning ends and mid tuning (quarter 0):
+Operating points of `make vco` (commit 1d646a5) at the supply extremes, with the least and largest values of the sizer's transients at both tuning ends and mid tuning (quarter 0):
 
 | Element | slow_hot, 3.135 V | fast_cold, 3.465 V |
 |---|---|---|
-| Tail Vce at rest, least, peak | 0.694, 0.420, 1.023 V | 0.894, 0.523, 1.436 V |
+| Tail Vce at rest, least, peak | 0.694, 0.415, 1.019 V | 0.894, 0.517, 1.399 V |
 | Degeneration drop | 0.105 V | 0.089 V |
-| Core Vce at rest, peak | 0.948, 1.419 V | 0.987, 1.529 V |
-| Cascode Vce at rest, peak | 1.059, 1.281 V | 1.223, 1.452 V |
+| Core Vce at rest, peak | 0.948, 1.423 V | 0.987, 1.538 V |
+| Cascode Vce at rest, peak | 1.059, 1.283 V | 1.223, 1.453 V |
 | Load drop | 0.316 V | 0.260 V |
-| Base-collector peak of the core | 0.344 V | 0.550 V |
+| Base-collector peak of the core | 0.343 V | 0.520 V |
 | Largest Vce of a bias HBT | 0.763 V | 0.881 V |
 
-Every HBT stays under the 1.6 V breakdown row and the tail above 0.3 V. The divider is proportional to vcc, so the 0.33 V supply step is shared between the tail and the cascode rather than landing on the tail alone. The core rests at 0.95 V, below the plan's 1.1 V, because C2 below C1 lets the emitter swing about 0.55 V. The cost is a forward base-collector voltage of up to 0.56 V at the current peak at fast_cold.
+Every HBT stays under the 1.6 V breakdown row and the tail above 0.3 V. The divider is proportional to vcc, so the 0.33 V supply step is shared between the tail and the cascode rather than landing on the tail alone. The core rests at 0.95 V, below the plan's 1.1 V, because C2 below C1 lets the emitter swing about 0.55 V. The cost is a forward base-collector voltage of up to 0.52 V at the current peak at fast_cold (0.55 V in the sizer's first, unconverged transients).
 
 ## Start-up
 
-The one-port into the core base at 80 GHz and slow_hot (`make vco`):
+The one-port into the core base at 80 GHz and slow_hot (`make vco`, commit 1d646a5):
 
 | vtune | Core | Coil | Ratio |
 |---|---|---|---|
-| 0.5 V | -2.48 ohm | 0.91 ohm | 2.73 |
-| 2.8 V | -5.59 ohm | 0.91 ohm | 6.14 |
+| 0.5 V | -2.48 ohm | 0.91 ohm | 2.72 |
+| 2.8 V | -5.58 ohm | 0.91 ohm | 6.13 |
 
 The coil's loss includes the skin resistance of its leads (0.196 ohm of the 0.91 ohm). The low end is the weaker, because the varactor branch is largest there and its Q is lowest.
 
 ## S network
 
-In the quadrature state the second harmonics of the two pairs are in antiphase and cancel at S, so S carries only the fourth harmonic. In the in-phase state they add at S. Seen from the bases of one pair in that state, the two coils (L/2) and half the S capacitor form a series branch, shunted by the pair's common-mode base capacitance (2 Cb). The sizer places the parallel resonance of this network, w^2 = (2/L)(2/Cs + 1/(2Cb)), at 0.975 of the middle of the second-harmonic band at tt (162.5 GHz), with Cb measured at that frequency (66.5 fF). Near that resonance the in-phase mode sees a high, lossy impedance at its second harmonic.
+In the quadrature state the second harmonics of the two pairs are in antiphase and cancel at S, so S carries only the fourth harmonic. In the in-phase state they add at S. Seen from the bases of one pair in that state, the two coils (L/2) and half the S capacitor form a series branch, shunted by the pair's common-mode base capacitance (2 Cb). The sizer places the parallel resonance of this network, w^2 = (2/L)(2/Cs + 1/(2Cb)), at 0.975 of the middle of the second-harmonic band at tt (162.6 GHz), with Cb measured at that frequency (66.5 fF). Near that resonance the in-phase mode sees a high, lossy impedance at its second harmonic.
 
-The impedance into S with the termination in place (`make vco`, tt, vtune 1.65 V):
+The impedance into S with the termination in place (`make vco` of commit 1d646a5, tt, vtune 1.65 V):
 
 | Frequency | Impedance |
 |---|---|
-| 160 GHz | 123.9 + 49.4j ohm |
-| 320 GHz | 0.28 - 6.86j ohm |
+| 160 GHz | 122.8 + 50.5j ohm |
+| 320 GHz | 0.28 - 6.87j ohm |
 
 This is the opposite of the plan's first rule, which kept the resonances away from 2 f0. The fourth harmonic sees a low impedance, away from any resonance.
 
-Run: `python -m ondloopsizer.studies star --netlist cells/vco.spice --out build/studies` on the schematic of commit 4c339db, before the coil was sized with its leads (d 23.87 um, coupling capacitor 161.2 fF, S capacitor 90.2 fF); it was not repeated on the present schematic. The osc bench (20-degree start, 6 ns) with the S capacitor at the sized value, at 0.67 and 1.33 times it, and at the values that put the in-phase resonance at 0.85 and 1.15 of the middle of the 2 f0 band. Quadrature error in degrees ("n/s" where the run never settled, with the error it drifted through):
+Run (at the first bench setting, and not repeated under the present one): `python -m ondloopsizer.studies star --netlist cells/vco.spice --out build/studies` on the schematic of commit 4c339db, before the coil was sized with its leads (d 23.87 um, coupling capacitor 161.2 fF, S capacitor 90.2 fF); it was not repeated on the present schematic. The osc bench (20-degree start, 6 ns) with the S capacitor at the sized value, at 0.67 and 1.33 times it, and at the values that put the in-phase resonance at 0.85 and 1.15 of the middle of the 2 f0 band. Quadrature error in degrees ("n/s" where the run never settled, with the error it drifted through):
 
 | S capacitor | Resonance | tt 0.5 | tt 1.65 | tt 2.8 | slow_hot 0.5 | slow_hot 1.65 | slow_hot 2.8 | fast_cold 0.5 | fast_cold 1.65 | fast_cold 2.8 | Under 3 deg |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -123,29 +123,31 @@ Above the band the in-phase mode wins at slow_hot, below it at fast_cold. Only t
 
 ## Figures on the schematic
 
-Run: `signoff run signoff/vco.toml -v` on the schematic of commit f4238c2 (unchanged since), which ended SIGNOFF OPEN. CI repeats it on every submission. The osc bench starts the pairs 20 degrees off quadrature and measures the last 40 periods of 6 ns at a 0.05 ps maximum step.
+Run: `signoff sim signoff/vco.toml osc --schematic` and `signoff sim signoff/vco.toml tune --schematic` on the schematic of commit 1d646a5, at the benches' present setting (trap, 0.1 ps, reltol 1e-4, 11 ns). The osc bench starts the pairs 20 degrees off quadrature and measures the last 40 periods.
 
 | Corner | vtune (V) | f0 (GHz) | Quadrature error (deg) | Sequence | Supply (mA) | Least swing (mV) | Imbalance (dB) | Largest Vce (V) | Base-collector peak (V) | Tail least Vce (V) | Thin oxide (V) | Pout (dBm) | P2 (dBm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.50 | 77.16 | 0.006 | +1 | 27.6 | 166 | 0.000 | 1.494 | 0.502 | 0.467 | 0.915 | -5.61 | -15.1 |
-| tt | 1.65 | 81.77 | 0.003 | +1 | 27.6 | 165 | 0.000 | 1.495 | 0.494 | 0.495 | 0.726 | -5.66 | -14.3 |
-| tt | 2.80 | 85.74 | 0.001 | +1 | 27.6 | 167 | 0.000 | 1.482 | 0.512 | 0.519 | 0.565 | -5.56 | -15.0 |
-| slow_hot | 0.50 | 74.22 | 0.005 | +1 | 26.4 | 158 | 0.000 | 1.423 | 0.342 | 0.416 | 0.814 | -6.01 | -18.9 |
-| slow_hot | 1.65 | 78.95 | 0.002 | +1 | 26.5 | 156 | 0.000 | 1.411 | 0.320 | 0.437 | 0.613 | -6.11 | -18.6 |
-| slow_hot | 2.80 | 82.90 | 0.001 | +1 | 26.5 | 159 | 0.000 | 1.396 | 0.335 | 0.449 | 0.441 | -5.95 | -19.4 |
-| fast_cold | 0.50 | 78.43 | 0.034 | +1 | 27.0 | 154 | 0.001 | 1.510 | 0.494 | 0.519 | 0.946 | -6.25 | -14.3 |
-| fast_cold | 1.65 | 83.40 | 0.004 | +1 | 27.0 | 153 | 0.000 | 1.536 | 0.511 | 0.548 | 0.758 | -6.32 | -12.6 |
-| fast_cold | 2.80 | 88.16 | 0.048 | +1 | 27.0 | 155 | 0.001 | 1.539 | 0.561 | 0.579 | 0.618 | -6.21 | -11.4 |
+| tt | 0.50 | 77.12 | 0.001 | +1 | 27.7 | 166 | 0.000 | 1.495 | 0.503 | 0.466 | 0.917 | -5.60 | -15.1 |
+| tt | 1.65 | 81.71 | 0.000 | +1 | 27.7 | 165 | 0.000 | 1.496 | 0.495 | 0.493 | 0.729 | -5.65 | -14.3 |
+| tt | 2.80 | 85.70 | 0.000 | +1 | 27.7 | 167 | 0.000 | 1.484 | 0.512 | 0.516 | 0.567 | -5.55 | -14.9 |
+| slow_hot | 0.50 | 74.17 | 0.001 | +1 | 26.5 | 159 | 0.000 | 1.423 | 0.344 | 0.415 | 0.817 | -6.00 | -18.9 |
+| slow_hot | 1.65 | 78.88 | 0.000 | +1 | 26.5 | 157 | 0.000 | 1.411 | 0.321 | 0.437 | 0.615 | -6.10 | -18.6 |
+| slow_hot | 2.80 | 82.86 | 0.000 | +1 | 26.5 | 160 | 0.000 | 1.396 | 0.336 | 0.449 | 0.443 | -5.94 | -19.4 |
+| fast_cold | 0.50 | 78.59 | 0.215 | +1 | 27.0 | 154 | 0.000 | 1.514 | 0.493 | 0.518 | 0.932 | -6.25 | -14.3 |
+| fast_cold | 1.65 | 83.30 | 0.001 | +1 | 27.0 | 153 | 0.000 | 1.538 | 0.511 | 0.545 | 0.762 | -6.29 | -12.6 |
+| fast_cold | 2.80 | 88.10 | 0.005 | +1 | 27.1 | 155 | 0.000 | 1.541 | 0.562 | 0.576 | 0.619 | -6.19 | -11.4 |
 
-Swing and power are of the fundamental at the 50 ohm loads; P2 is the differential second harmonic into 100 ohm. The largest Vce is over every npn13G2 of the cell, and the thin-oxide figure over every gate terminal of the varactors.
+Swing and power are of the fundamental at the 50 ohm loads, and P2 is the differential second harmonic into 100 ohm. The largest Vce is over every npn13G2 of the cell, and the thin-oxide figure over every gate terminal of the varactors.
 
 | Corner | f_min (GHz) | f_max (GHz) | Range (%) | Kvco (GHz/V) |
 |---|---|---|---|---|
-| tt | 77.16 | 85.74 | 10.53 | 3.73 |
-| slow_hot | 74.22 | 82.90 | 11.04 | 3.77 |
-| fast_cold | 78.43 | 88.16 | 11.68 | 4.23 |
+| tt | 77.12 | 85.70 | 10.54 | 3.73 |
+| slow_hot | 74.17 | 82.86 | 11.07 | 3.78 |
+| fast_cold | 78.59 | 88.10 | 11.41 | 4.13 |
 
-Against the specification: the band holds 79 to 81 GHz at every corner (least margin 0.57 GHz on target_low at fast_cold, 1.90 GHz on target_high at slow_hot), the quadrature error is under 0.05 degree, the largest Vce leaves 61 mV to the 1.6 V row, and the thin oxide 0.37 V to the 1.32 V row. The output-power stretch row misses -6 dBm by up to 0.32 dB at fast_cold and slow_hot. The tuning range at tt is 10.5%, under the 11.4% that the plan asked for; the band still holds at every corner, because the window of the varactor narrowed the corner spread (2.8% and 3.3% at the top of the band, against the plan's 2.3% and 6.4%).
+Against the specification: the band holds 79 to 81 GHz at every corner (least margin 0.41 GHz on target_low at fast_cold, 1.86 GHz on target_high at slow_hot), the quadrature error is under 0.22 degree, the largest Vce leaves 59 mV to the 1.6 V row, and the thin oxide 0.39 V to the 1.32 V row. The output-power stretch row misses -6 dBm by up to 0.29 dB at fast_cold and slow_hot. The tuning range at tt is 10.5%, under the 11.4% that the plan asked for. The band still holds at every corner, because the window of the varactor narrowed the corner spread (3.3% and 2.8% at the top of the band, against the plan's 6.4% and 2.3%).
+
+The first bench setting (gear, 0.05 ps, reltol 1e-3, 6 ns, on the schematic of commit f4238c2, whose devices differ from today's only in the coupling and S capacitors' sides) moved these figures as follows. At the other eight points f0 moves by -0.05% to -0.09%, and by -0.12% at fast_cold and 1.65 V, which is beyond the study's 0.1%. Most of it is the trap's own offset from the reference at 0.1 ps (-0.02% to -0.08% in the study's candidates table) together with the first bench's error. At fast_cold and 0.5 V the first bench read 78.43 GHz and 0.034 degree, and the present one reads 78.59 GHz (+0.21%) and 0.215 degree, because the pairs were still closing on quadrature at 6 ns and reltol 1e-3 slowed f0 by 0.3% there. The margin on target_low fell from 0.57 to 0.41 GHz. The convergence study's reference (finest setting, 12 ns, commit 8dd3a97's schematic) reads 78.637 GHz and 0.132 degree at that point, and the f0 drift beyond 12 ns (about -0.15% at tt) is not in any of these figures.
 
 ## Mismatch
 
@@ -157,6 +159,8 @@ The mc bench is the osc run at vtune 1.65 V and tt with 40 fixed-seed mismatch s
 
 Samples 12, 21, 36 and 37 never settle: the amplitude or the quadrature error still moves between the halves of the measured window. The kit's mismatch model gives every npn13G2 instance an area spread of 10% (one sigma) whatever its Nx, which moves C1 and the tail current of each quarter. The pairs then differ in frequency by more than the S coupling can pull: the locked frequency of the 36 measured samples spreads with a sigma of 0.62 GHz (80.45 to 82.95 GHz), and the coupling that has to absorb the difference between the pairs settles in 0.5 to 8 ns from an in-phase start (mode study).
 
+This run was made at the first bench setting and has not been repeated on the schematic. The convergence study re-read samples 1 to 4 at the finest setting and 12 ns: 4.88, 3.24, 29.68 and 2.71 degrees, with sample 3 still closing by about 0.1 degree per ns.
+
 Three attempts were recorded, each a full mc run of 40 samples through signoff:
 
 | Attempt | Change | Measured | Range | Within 5 degrees |
@@ -167,55 +171,94 @@ Three attempts were recorded, each a full mc run of 40 samples through signoff:
 
 Attempt 3 halved the misses but did not bring the worst sample near 5 degrees, and it rests on a property of the kit's model rather than of the silicon, so the design keeps one device per role. The row needs a coupling many times stronger than the common-mode coupling at S, for example coupling transistors between the pairs as in a conventional quadrature VCO. That is a change of topology and of the plan, left open.
 
-## Bench settings and the time-step study
+## Bench settings and the convergence study
 
-The benches leave the npn13G2 switches at the kit's defaults, as the HBT sweep does: self-heating on (selft = 1, a thermal resistance of 3260 K/W at Nx = 4) and the excess-phase delay off (sw_nqs = 0). Self-heating stays on because each core dissipates about 6 mW and the bias point moves with it. The thermal time constant of a 4-emitter HBT is about 5 ns, so the short form runs 6 ns; the DC operating point already holds the resting heat, and only the change under oscillation settles during the run. sw_nqs = 1 moves f0 by -0.36% at tt and leaves the quadrature error alone (below), so it changes no row. The integration method is gear, and the maximum step 0.05 ps.
+The benches leave the npn13G2 switches at the kit's defaults, as the HBT sweep does: self-heating on (selft = 1, a thermal resistance of 3260 K/W and, with the model's thermal capacitance of 1.6 pJ/K, a time constant of 5.2 ns at Nx = 4) and the excess-phase delay off (sw_nqs = 0). Self-heating stays on because each core dissipates about 6 mW and the bias point moves with it.
 
-Run: `python -m ondloopsizer.studies timestep --netlist cells/vco.spice --out build/studies` (part of `make characterise`) on the schematic of commit 4c339db, before the coil was sized with its leads; it was not repeated on the present schematic. The osc transient at vtune 1.65 V, 6 ns, at the bench's step and at half of it:
+Every transient of the project runs at one setting, `benches/transient.spice`: trap, a 0.1 ps print and largest step, reltol = 1e-4, 11 ns, saved from 10.3 ns. The osc, tune and mc decks include it and run its `.tran` card, and the sizer, the studies and the back-annotation read it through the osc bench (`ondloopsizer.transient`). A test fails when a deck under `benches/` runs a transient of its own or sets its own method or tolerance. The post's settling test stays as the guard: a run whose window has not settled gives no figure.
 
-| Corner | f0 at 0.05 ps (GHz) | f0 at 0.025 ps (GHz) | Shift | Error at 0.05 ps (deg) | Error at 0.025 ps (deg) | Shift (deg) | Result |
+### Convergence study
+
+The first benches set no tolerance, so ngspice ran them at reltol = 1e-3 with gear at 0.05 ps for 6 ns, and there the transients were not converged. The convergence study (`python -m ondloopsizer.convergence`, the first step of `make characterise`) chose the present setting. It runs the osc bench's transient, with the bench's kick, at these points:
+
+- the schematic and the extracted VCO, at tt, slow_hot and fast_cold and at vtune 0.5, 1.65 and 2.8 V;
+- mismatch samples 1 to 4 of each, at tt and 1.65 V, with the kit's mismatch models and the sample's number as the seed, as signoff draws them.
+
+The reference of each point is the finest setting (gear, 0.025 ps, reltol 1e-5) run for 12 ns, which is more than twice the HBTs' thermal time constant. A window is what a bench of a given length measures (the last 40 periods in the 0.7 ns before its end), and it must pass the bench's settling test. Two windows agree when they keep the sequence and give f0 within 0.1%, the quadrature error within 0.1 degree and the least swing within 1%. A point's settling time is the earliest window end of its reference from which every later window agrees with the reference's last one, and a point whose reference does not settle counts for no setting.
+
+The study works in two stages:
+
+1. At three grid points (the schematic at tt and 1.65 V, the schematic at fast_cold and 0.5 V, which was the slowest start of the first mode study, and the extracted VCO at tt and 1.65 V) it runs all 24 settings of reltol 1e-3, 1e-4 and 1e-5, gear and trap, and 0.2, 0.1, 0.05 and 0.025 ps, for 8 ns. A setting holds numerically when its windows at 4, 4.5, ... 8 ns agree with the reference's windows at the same instants.
+2. The bench's length is the longest settling time of the counted points, rounded up to 0.5 ns. The three cheapest settings that hold numerically at every grid point then run for that length at every counted point. A setting is chosen when its window agrees both with the reference at that instant and with the reference's last window, at every counted point. The cost is ngspice's count of Newton iterations, which does not depend on the load of the machine.
+
+Run: `python -m ondloopsizer.convergence --schematic /tmp/old/cells/vco.spice --extracted /tmp/old/build/extract/vco.spice --out build/studies`, the study of commit 1d646a5 on the schematic and the extraction of commit 8dd3a97 (the sizing before this setting; the re-sized schematic differs only in the sides of the coupling and S capacitors, by +0.15% and -0.07%). The settling times of the references:
+
+| Netlist | Corner | vtune (V) | Sample | f0 (GHz) | Error (deg) | Least swing (mV) | Settled at (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 81.663 | 81.645 | -0.022% | 0.003 | 0.017 | +0.014 | pass |
-| slow_hot | 78.898 | 78.922 | +0.030% | 0.002 | 0.011 | +0.009 | pass |
-| fast_cold | 83.302 | 83.099 | -0.244% | 0.003 | 0.010 | +0.008 | fail |
+| schematic | tt | 0.5, 1.65, 2.8 | | 77.175, 81.768, 85.781 | under 0.001 | 166.0, 165.1, 167.1 | 1.25, 3.25, 1 |
+| schematic | slow_hot | 0.5, 1.65, 2.8 | | 74.220, 78.931, 82.919 | under 0.001 | 158.3, 156.5, 159.5 | 2.5, 3.75, 1 |
+| schematic | fast_cold | 0.5, 1.65, 2.8 | | 78.637, 83.381, 88.142 | 0.132, under 0.001, under 0.001 | 154.0, 153.3, 155.2 | 10.75, 2.5, 3 |
+| schematic | tt | 1.65 | 1, 2, 3, 4 | 81.491, 81.815, 81.508, 80.511 | 4.88, 3.24, 29.68, 2.71 | 171.3, 141.3, 151.1, 179.3 | 4.5, 4.25, 11, 5 |
+| extracted | tt | 1.65, 2.8 | | 69.477, 72.225 | 11.53, 16.06 | 135.5, 143.5 | 1.75, 3 |
+| extracted | slow_hot | 1.65, 2.8 | | 67.131, 69.421 | 15.88, 35.76 | 111.5, 120.4 | 3, 10 |
+| extracted | fast_cold | 2.8 | | 74.450 | 64.77 | 113.5 | 11 |
 
-| tt at 0.05 ps | f0 (GHz) | Quadrature error (deg) |
-|---|---|---|
-| kit defaults | 81.663 | 0.003 |
-| sw_nqs = 1 on every npn13G2 | 81.367 | 0.002 |
+Eight points do not settle and count for no setting. On the extracted VCO at vtune 0.5 V, tt and slow_hot, the pairs never lock: over 12 ns f0 holds at 66.65 and 64.23 GHz while the error wanders between 3 and 90 degrees. At fast_cold the extracted VCO does not oscillate at 0.5 V, and at 1.65 V out90 dies after 1 ns. None of the four extracted mismatch samples settles: samples 1, 2 and 4 slip between 5 and 97 degrees, and sample 3 is still closing in on quadrature (36.7 degrees at 1 ns, 3.5 degrees at 12 ns).
 
-The quadrature error holds within 0.02 degrees everywhere, but f0 at fast_cold moves by 0.24% against the 0.1% of the plan, so the study fails there and the item stays open. The shift does not shrink with the step: at fast_cold f0 reads 83.13, 83.30 and 83.10 GHz at 0.1, 0.05 and 0.025 ps with the defaults, and 83.12, 83.21 and 82.98 GHz with sw_nqs = 1 (one-off runs of the same deck outside the study, not repeated by any command of the project). A drift of the run itself is not the cause: a 12 ns run at 0.05 ps moves by only 0.05% from 5 to 11 ns. An earlier version with a 20 kohm gate feed also drifted by 0.3% over 10 ns, because the gates settled with a time constant of about 5 ns; the 5 kohm feed removed most of that.
+The grid at the three grid points, worst deviation from the reference over the windows from 4 to 8 ns (f0, quadrature error in degrees, least swing), and Newton iterations per ns on the extracted VCO:
+
+| Setting | Schematic, tt, 1.65 V | Schematic, fast_cold, 0.5 V | Extracted, tt, 1.65 V | Iterations per ns |
+|---|---|---|---|---|
+| gear, 0.05 ps, 1e-3 (the first bench) | -0.049%, +0.005, -0.01% | -0.313%, -0.526, +0.20% | -0.116%, -2.523, +0.19% | 58424 |
+| gear, 0.025 ps, 1e-3 | -0.111%, +0.018, 0.00% | -0.681%, +3.665, +0.45% | -1.987%, -4.069, -2.41% | 92049 |
+| trap, 0.2 ps, 1e-4 | -0.107%, 0.000, +0.06% | -0.077%, +0.072, +0.06% | -0.070%, -0.170, +0.09% | 16712 |
+| gear, 0.1 ps, 1e-4 | -0.115%, 0.000, +0.05% | -0.076%, +0.022, +0.04% | -0.060%, +0.347, +0.02% | 30155 |
+| trap, 0.1 ps, 1e-4 | -0.049%, +0.001, 0.00% | -0.016%, +0.019, +0.01% | -0.015%, +0.053, +0.01% | 30129 |
+| trap, 0.1 ps, 1e-5 | -0.030%, 0.000, +0.01% | -0.015%, +0.008, +0.01% | -0.014%, +0.031, +0.02% | 31450 |
+| gear, 0.05 ps, 1e-4 | -0.041%, 0.000, 0.00% | -0.015%, +0.010, +0.01% | -0.012%, +0.061, +0.01% | 59970 |
+| trap, 0.05 ps, 1e-4 | -0.025%, 0.000, -0.02% | 0.000%, -0.001, 0.00% | 0.000%, -0.001, 0.00% | 59972 |
+
+The study's report (`build/studies/convergence.md`) lists all 24 settings. Six results decide the setting.
+
+- **Tolerance.** reltol = 1e-3 holds at no step at all three grid points. On the extracted VCO a finer step is worse at that tolerance (-2.0% in f0 at 0.025 ps against -0.12% at 0.05 ps), which is the scatter that the first time-step study could not explain. At 1e-4 and 1e-5 the figures approach the reference as the step shrinks.
+- **Method.** Gear damps, and at 0.1 ps it reads f0 0.115% low at tt and the extracted VCO's error 0.35 degrees high. Trap holds at 0.1 ps at all three grid points. At 0.2 ps no setting holds at all three (trap at 1e-4 reads f0 0.107% low at tt).
+- **Length.** The longest settling time of a counted point is 11 ns, so the bench runs 11 ns, against the first bench's 6 ns (4.5 ns for mc). The schematic at fast_cold and 0.5 V closes on quadrature with a time constant of about 2.4 ns (1.73 degrees at 6 ns, 0.13 degrees at 12 ns). Three other points lie 30 to 65 degrees off quadrature and still creep by about 0.1 degree per ns after 6 ns (mismatch sample 3, and the extracted VCO at slow_hot and fast_cold at 2.8 V).
+- **No setting holds at every point.** The two cheapest settings that hold at every grid point (trap at 0.1 ps, reltol 1e-4 and 1e-5) ran for 11 ns at all 18 counted points. Both hold at the nine schematic corner points and on the extracted VCO at tt. At reltol 1e-4 they miss on the quadrature error of the extracted VCO at slow_hot (0.17 and 1.18 degrees at 1.65 and 2.8 V) and at fast_cold and 2.8 V (0.13 degree against the 12 ns end), on the error of mismatch samples 1, 2 and 3 (0.22, 0.11 and 1.33 degrees), and on f0 at sample 4 (-0.126%). At 1e-5 the misses are the same, except that sample 2 holds. The misses are the points whose pairs lock far from quadrature or in a mismatch sample. There the lock turns about 8.5 degrees per percent of pair detuning (review notes, section Quadrature coupling), so a numerical frequency error of 0.02% between the pairs moves the error by about 0.17 degree. The study carried two candidates, so the finer settings (0.05 ps, at twice the cost) did not run at every point. The row stays on the pending list (`todo:timestep_study`).
+- **The benches' setting.** The benches run the cheapest candidate, trap at 0.1 ps, reltol 1e-4, for 11 ns. At the three grid points this costs 1.07 of the Newton iterations of the first bench at its 6 ns (0.58 at the same length), so the convergence buys accuracy and no time.
+- **Drift beyond 12 ns.** At tt and 1.65 V f0 still falls after the reference's end: 81.773 GHz at 6 ns, 81.728 at 12 ns, 81.686 at 20 ns and 81.630 at 40 ns, with a time constant of about 20 ns, while the quadrature error stays under 0.002 degree and the swing settles by 30 ns. This is not the HBTs' thermal time constant (5.2 ns). In a one-off run with the three 2 pF decoupling capacitors of the tuning network at a tenth of their area (not repeated by any command of the project) f0 fell by 0.45% over 20 ns with a time constant of about 10 ns, so the tuning network's bias nodes take part. The cause is not established. Every f0 that the benches print therefore reads about 0.1% above the oscillator's steady state (design review row 49).
+
+With sw_nqs = 1 on every npn13G2 the reference at tt and 1.65 V moves f0 by -0.35% and the least swing by +3.4%, and leaves the quadrature error alone, so it changes no row.
 
 ## Start-up modes
 
-Run: `python -m ondloopsizer.studies modes --netlist cells/vco.spice --out build/studies` on the schematic of commit 4c339db, before the coil was sized with its leads; it was not repeated on the present schematic. Both pairs start in phase: bases 0 and 1 are kicked together and bases 2 and 3 half a period later, with one pair 1 ps ahead of the other. Each run lasts 15 ns. The settling time is the end of the first 20-period window from which the quadrature error stays under 3 degrees.
+Run: `python -m ondloopsizer.studies modes --netlist cells/vco.spice --out build/studies` on the schematic of commit 1d646a5, at the benches' method, tolerance and step (trap, 0.1 ps, reltol 1e-4) for 15 ns. Both pairs start in phase: bases 0 and 1 are kicked together and bases 2 and 3 half a period later, with one pair 1 ps ahead of the other. The settling time is the end of the first 20-period window from which the quadrature error stays under 3 degrees.
 
 | Corner | vtune (V) | First pair | Sequence | Final error (deg) | Settled at (ns) |
 |---|---|---|---|---|---|
-| tt | 0.5 | A | +1 | 0.003 | 0.97 |
-| tt | 0.5 | B | -1 | 0.003 | 0.97 |
-| tt | 2.8 | A | +1 | 0.004 | 0.55 |
-| tt | 2.8 | B | -1 | 0.004 | 0.55 |
-| slow_hot | 0.5 | A | +1 | 0.009 | 1.64 |
-| slow_hot | 0.5 | B | -1 | 0.009 | 1.65 |
-| slow_hot | 2.8 | A | +1 | 0.003 | 0.60 |
-| slow_hot | 2.8 | B | -1 | 0.003 | 0.60 |
-| fast_cold | 0.5 | A | +1 | 0.067 | 5.66 |
-| fast_cold | 0.5 | B | -1 | 0.068 | 5.66 |
-| fast_cold | 2.8 | A | +1 | 0.046 | 0.77 |
-| fast_cold | 2.8 | B | -1 | 0.047 | 0.77 |
+| tt | 0.5 | A | +1 | 0.002 | 1.08 |
+| tt | 0.5 | B | -1 | 0.002 | 1.09 |
+| tt | 2.8 | A | +1 | 0.001 | 0.55 |
+| tt | 2.8 | B | -1 | 0.001 | 0.55 |
+| slow_hot | 0.5 | A | +1 | 0.004 | 1.95 |
+| slow_hot | 0.5 | B | -1 | 0.004 | 1.96 |
+| slow_hot | 2.8 | A | +1 | 0.000 | 0.61 |
+| slow_hot | 2.8 | B | -1 | 0.000 | 0.61 |
+| fast_cold | 0.5 | A | +1 | 0.223 | 8.49 |
+| fast_cold | 0.5 | B | -1 | 0.223 | 8.48 |
+| fast_cold | 2.8 | A | +1 | 0.003 | 0.83 |
+| fast_cold | 2.8 | B | -1 | 0.002 | 0.83 |
 
-Every start settles in quadrature, and the kick order sets the sequence, as the plan expects. fast_cold at the bottom of the band is the slowest case: it settles at 5.7 ns, close to the end of the 6 ns short form, which starts nearer to quadrature and so settles faster there (0.09 degrees at 6 ns).
+Every start settles in quadrature, and the kick order sets the sequence, as the plan expects. fast_cold at the bottom of the band is the slowest case. It settles under 3 degrees at 8.5 ns and still reads 0.22 degree at 15 ns. At the first bench setting (gear, 0.05 ps, reltol 1e-3) the same start settled at 5.7 ns, so the unconverged tolerance hid most of the slow pull-in there. The other starts move by 0.31 ns or less.
 
 ## Coil model risk
 
-The tank coil is sized by the current sheet, the model of record, and the sizer prints the Greenhouse sum of the same coil beside it: 47.7 pH against 34.8 pH for the coil alone (the leads add 12.3 pH by Grover in both cases, so the tank holds 60.0 pH against 47.1 pH). We do not resize the coil. Run: `python -m ondloopsizer.studies greenhouse --netlist cells/vco.spice --out build/studies` on the schematic of commit f4238c2, which puts d = 14.8 um on the tank coil's line, where the current sheet gives the Greenhouse value, and keeps the leads:
+The tank coil is sized by the current sheet, the model of record, and the sizer prints the Greenhouse sum of the same coil beside it: 47.7 pH against 34.8 pH for the coil alone (the leads add 12.3 pH by Grover in both cases, so the tank holds 60.0 pH against 47.1 pH). We do not resize the coil. Run: `python -m ondloopsizer.studies greenhouse --netlist cells/vco.spice --out build/studies` on the schematic of commit 1d646a5, at the benches' setting, which puts d = 14.8 um on the tank coil's line, where the current sheet gives the Greenhouse value, and keeps the leads:
 
 | Corner | f at vtune 0.5 V (GHz) | f at vtune 2.8 V (GHz) | Rows that fail |
 |---|---|---|---|
-| tt | 85.75 | 97.02 | f_max, target_low |
-| slow_hot | 82.04 | 92.93 | f_max, target_low |
-| fast_cold | 88.03 | 99.62 | f_max, target_low |
+| tt | 85.75 | 96.98 | f_max, target_low |
+| slow_hot | 82.04 | 92.90 | f_max, target_low |
+| fast_cold | 88.08 | 99.54 | f_max, target_low |
 
 If the Greenhouse value is right, the band sits about 12% high and misses both 79 GHz at the bottom and 90 GHz at the top at every corner. This is a stated model risk of the datasheet. No field solver is on the machine, so no third method decides between the two. It runs against the back-annotated shift, which moves the band down by 17%.
 
@@ -293,7 +336,7 @@ The kit's deck joins TopMetal1 that touches an IND marker's edge to the coil's c
 
 Our extraction (`make quarter-extract`, ondloopsizer/extract.py) reads the kit's LVS database and writes every device that the deck finds, with its schematic's name and parameters, the wire resistance of every net (KLayout's resistance extractor with the ITF sheet and via resistances) and the capacitance of every net to the substrate, with same-layer coupling between neighbouring wires. Device terminals are the ports of each net's resistor network, and inner nodes are removed, so the quarter comes out with 35 nodes: far fewer than 80 GHz would allow, since the cell is under 100 um across and a tenth of a wavelength in oxide is about 190 um.
 
-Output of `make quarter-extract quarter-wiring` on commit 7c39eef, whose drawing and extraction are unchanged since (`build/extract/vco_quarter.json` and `build/vco/quarter_wiring.toml`). The own wiring is each net's capacitance to the substrate. The budget adds the coupling to other nets, counted on both sides, and the coil ring's capacitance, half at each end:
+Output of `make quarter-extract quarter-wiring` on commit 7c39eef, whose drawing and extraction are unchanged since but for the coupling capacitor's side (commit 1d646a5 moves no net by more than 0.003 fF) (`build/extract/vco_quarter.json` and `build/vco/quarter_wiring.toml`). The own wiring is each net's capacitance to the substrate. The budget adds the coupling to other nets, counted on both sides, and the coil ring's capacitance, half at each end:
 
 | Net | Own wiring (fF) | Budget (fF) | Resistance of note |
 |---|---|---|---|
@@ -312,19 +355,21 @@ The first drawing fed the coupling capacitor from the base through 2 by 2 via ar
 
 ## Back-annotation
 
-Run: `make backannotate` on the drawing and extraction of commit 7c39eef (`build/backannotate/backannotate.md`). The osc bench at tt, with the extracted quarter in all four places, and with it in one place at a time while the other three stay schematic:
+Run: `python -m ondloopsizer.backannotate --schematic cells/vco.spice --quarter build/extract/vco_quarter.spice --corner tt --out build/backannotate --jobs 3` (the command of `make backannotate` with three jobs) on the drawing and extraction of commit 1d646a5, at the benches' setting (`build/backannotate/backannotate.md`). The osc bench at tt, with the extracted quarter in all four places, and with it in one place at a time while the other three stay schematic:
 
 | Netlist | vtune (V) | f0 (GHz) | f0 shift | Least swing (mV) | Swing shift (mV) | Quadrature error (deg) | Sequence |
 |---|---|---|---|---|---|---|---|
-| schematic | 0.5 | 77.16 | | 165.7 | | 0.006 | +1 |
-| all four extracted | 0.5 | not settled | | | | 16.5 to 18.4 | |
-| schematic | 1.65 | 81.77 | | 164.8 | | 0.003 | +1 |
-| all four extracted | 1.65 | 68.11 | -13.66 GHz, -16.7% | 145.8 | -19.0 | 0.27 | +1 |
-| schematic | 2.8 | 85.74 | | 166.7 | | 0.001 | +1 |
-| all four extracted | 2.8 | 71.70 | -14.04 GHz, -16.4% | 153.2 | -13.5 | 0.88 | +1 |
+| schematic | 0.5 | 77.12 | | 166.0 | | 0.001 | +1 |
+| all four extracted | 0.5 | 66.68 | -10.44 GHz, -13.5% | 138.3 | -27.6 | 5.77 | +1 |
+| schematic | 1.65 | 81.72 | | 165.0 | | 0.000 | +1 |
+| all four extracted | 1.65 | 69.44 | -12.28 GHz, -15.0% | 149.6 | -15.4 | 0.000 | +1 |
+| schematic | 2.8 | 85.70 | | 167.0 | | 0.000 | +1 |
+| all four extracted | 2.8 | 71.92 | -13.78 GHz, -16.1% | 156.4 | -10.6 | 0.001 | +1 |
 | one extracted, in any of the four places | 0.5, 1.65, 2.8 | no common frequency | | | | | |
 
-With every quarter extracted, f0 falls by 16.4 to 16.7%, far out of the band that the plan needs, and at the bottom of the tuning range the quadrature has not settled by the end of the 6 ns run. With one quarter extracted and three schematic ones, the pair that holds the extracted quarter runs about 17% below the other and the two pairs never lock (35 to 45 rising crossings of out0 in 40 periods of the other pair). Swing drops by 13 to 19 mV, to 146 and 153 mV at tt against the 100 mV row.
+With every quarter extracted, f0 falls by 13.5 to 16.1%, far out of the band that the plan needs. At the bottom of the tuning range the pairs now settle within the 11 ns run, but 5.8 degrees off quadrature. With one quarter extracted and three schematic ones, the pair that holds the extracted quarter runs about 15% below the other and the two pairs never lock (35 to 45 rising crossings of out0 in 40 periods of the other pair). Swing drops by 11 to 28 mV, to 138 to 156 mV at tt against the 100 mV row.
+
+At the first bench setting (gear, 0.05 ps, reltol 1e-3, 6 ns) the same runs on the extraction of commit 7c39eef gave -16.4% and -16.7% at 2.8 and 1.65 V and did not settle at 0.5 V. The quarter's drawing and extraction are unchanged since then but for the coupling capacitor's side, so the differences of 1.7 and 0.3 points at 1.65 and 2.8 V come from the setting. They are of the size that reltol 1e-3 gave on the extracted VCO in the convergence study (-2.0% at 0.025 ps), although that study did not run these netlists at the first setting.
 
 The fall comes from the wiring capacitance, not its resistance. In one-off runs of the extracted deck at tt and 1.65 V, on the extraction of commit f4238c2 before it took out the shielded area (67.77 GHz there; scratch copies of the netlist, not repeated by any command of the project), f0 returns to 81.9 GHz with every wiring capacitor removed and moves only to 68.4 GHz with every wiring resistor shorted. Removing the capacitors of one group at a time gives 73.9 GHz for the base, 73.0 GHz for the gate and local well, 70.4 GHz for the coil ring alone and 69.2 GHz for the emitter. The coil ring's share is physics that the `inductor2` model leaves out: its shunts hold only the plate term under the trace (0.3 fF at each end), while the ring with its fringe holds 4.5 fF at each end. The rest is the quarter's own wiring.
 
@@ -347,7 +392,7 @@ At 60 pH the wiring takes most of the capacitance that the top of the band allow
 - **Resistance.** Only the nets that lie wholly inside the square of the four quarters (`build/vco/core_box`, written by the drawing) get KLayout's meshed resistance. The rings, the bias lines, the outputs and the 160 GHz nodes leave that square and are cut into squares instead, which counts a short wide piece as 0 ohm. On a ring with a plate on it and on a bias line of `vco_bias` the mesh had not finished after 20 minutes. Where the mesh stops with KLayout's internal error (the S net, whose TopVia2 array lies under the TopMetal2 star), every via array is taken as one cut of the same area, then the angle bound is loosened, and squares are the last resort. The extraction's summary (`build/extract/vco.json`) lists the nets of each kind.
 - **Names.** The kit's deck orders a coil's and a resistor's terminals by place, so in the quarters turned by 90 and 270 degrees its comparison pairs no device. A device there that is a paired device of quarter 0 turned about S takes the name of the same device of its own quarter, and the HBTs and capacitors pass their nets' names on (base1, q1.emit). Unpaired devices whose class and size no other unpaired device shares are paired by size (the bias generator's diode-connected HBT), and every coil takes the order of the schematic coil between the same two nets. The kit's deck also takes every metal label of the flattened layout as a pin, so it is given a copy that keeps the top cell's labels only.
 
-Output of `make block-extract` on the drawing of this note: 76 devices, 247 resistors, 155 nodes and 1454 fF of wiring, in 2.0 minutes on two cores. The pair nodes are the nets of note:
+Output of `make block-extract` on the drawing of commit 1d646a5: 76 devices, 243 resistors, 155 nodes and 1454 fF of wiring. The pair nodes are the nets of note:
 
 | Net | Resistance | Note |
 |---|---|---|
@@ -374,41 +419,45 @@ The least margin is 0.115 mA (8.3%) to the low edge at the cascode. The upper ed
 
 ## Figures after extraction
 
-Run: `signoff run signoff/vco.toml -v` on commit 2369828, the osc, tune and mc benches on our extraction of the drawn VCO. That run voids a bench run when one of its three transients does not settle, so every row got no value. The figures below are read with the benches' own measurement (`ondloopsizer.post.osc_figures`) from each raw file of that run, one transient at a time (a one-off reading, not repeated by any command of the project).
+Run: `signoff run signoff/vco.toml` in `.ci/run` on a clean clone of commit 1d646a5 (section CI cost), the osc, tune and mc benches on our extraction of the drawn VCO at the benches' setting. signoff voids a bench run when one of its transients does not settle, so no row got a value. The figures below are those that the post printed for each transient that settled (its log keeps them, and the failing transients are named there).
 
-| vtune (V) | Corner | f0 (GHz) | Quadrature error (deg) | Least swing (mV) | Balance (dB) | Core current (mA) | Peak Vce (V) | Thin oxide (V) |
-|---|---|---|---|---|---|---|---|---|
-| 0.5 | tt | not settled (61 to 47 deg) | | | | | | |
-| 0.5 | slow_hot | not settled (out90 amplitude moves 6.4%) | | | | | | |
-| 0.5 | fast_cold | no oscillation | | | | | | |
-| 1.65 | tt | 69.42 | 9.0 | 135.6 | 0.29 | 24.75 | 1.410 | 0.60 |
-| 1.65 | slow_hot | 67.07 | 12.5 | 112.6 | 0.22 | 23.95 | 1.311 | 0.51 |
-| 1.65 | fast_cold | no oscillation on out90 | | | | | | |
-| 2.8 | tt | 72.18 | 14.7 | 143.7 | 0.42 | 24.80 | 1.426 | 0.46 |
-| 2.8 | slow_hot | 69.37 | 32.9 | 121.6 | 0.38 | 24.00 | 1.333 | 0.36 |
-| 2.8 | fast_cold | 74.14 | 23.3 | 131.1 | 0.48 | 23.83 | 1.455 | 0.47 |
+| vtune (V) | Corner | f0 (GHz) | Quadrature error (deg) | Least swing (mV) | Balance (dB) | Core current (mA) | Peak Vce (V) | Thin oxide (V) | Pout (dBm) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.5 | tt | not settled (79.5 to 70 deg) | | | | | | | |
+| 0.5 | slow_hot | not settled (80.6 to 66.5 deg) | | | | | | | |
+| 0.5 | fast_cold | no oscillation | | | | | | | |
+| 1.65 | tt | 69.45 | 11.52 | 135 | 0.33 | 24.8 | 1.412 | 0.60 | -7.37 |
+| 1.65 | slow_hot | 67.11 | 15.67 | 112 | 0.23 | 24.0 | 1.313 | 0.51 | -8.99 |
+| 1.65 | fast_cold | no oscillation (2.6 mV) | | | | | | | |
+| 2.8 | tt | 72.20 | 16.04 | 143 | 0.44 | 24.8 | 1.428 | 0.46 | -6.86 |
+| 2.8 | slow_hot | 69.39 | 34.48 | 121 | 0.39 | 23.9 | 1.335 | 0.35 | -8.32 |
+| 2.8 | fast_cold | 74.42 | 64.77 | 113 | 2.03 | 23.8 | 1.519 | 0.51 | -8.92 |
+
+At the first bench setting (signoff run of commit 2369828, one-off readings of its raw files) the same transients read f0 within 0.06% of these, except 74.14 against 74.42 GHz (+0.38%) at fast_cold and 2.8 V. The quadrature error moved by far more than the study's 0.1 degree: 9.0 to 11.52 degrees at tt and 1.65 V, 14.7 to 16.04 at 2.8 V, 12.5 to 15.67 and 32.9 to 34.48 at slow_hot, and 23.3 to 64.77 degrees at fast_cold and 2.8 V, where the least swing also fell from 131 to 113 mV and the balance rose from 0.48 to 2.03 dB. The tune bench voids at every corner on its 0.5 V run, as the osc bench does.
+
+The mc bench (40 samples at tt and 1.65 V, 11 ns) measured 14 samples, from 0.84 to 42.14 degrees with a median of 23.7 degrees, and 2 of them within the row's 5 degrees. The other 26 do not settle: their period or an amplitude still moves between the halves of the window, or the error moves by 4.6 to 7.6 degrees. At the first setting and 4.5 ns the same bench measured 17 samples (0.8 to 39.5 degrees, 2 within).
 
 Against the schematic (section Figures on the schematic), with each row's limit:
 
 | Row | Limit | Schematic | Extracted, where measured |
 |---|---|---|---|
-| f_min | 70 GHz min | 74.22 GHz at slow_hot | 67.07 GHz at slow_hot, 1.65 V; nothing settles at 0.5 V |
-| f_max | 90 GHz max | 88.16 GHz at fast_cold | 74.14 GHz at fast_cold, 2.8 V |
-| target_high | 81 GHz min | 82.90 GHz at slow_hot | 69.37 GHz at slow_hot, 2.8 V |
+| f_min | 70 GHz min | 74.17 GHz at slow_hot | 67.11 GHz at slow_hot, 1.65 V; nothing settles at 0.5 V |
+| f_max | 90 GHz max | 88.10 GHz at fast_cold | 74.42 GHz at fast_cold, 2.8 V |
+| target_high | 81 GHz min | 82.86 GHz at slow_hot | 69.39 GHz at slow_hot, 2.8 V |
 | tuning_range | 5% min | 10.5% at tt | 3.9% between 1.65 and 2.8 V at tt |
-| quadrature | 3 deg max | 0.05 deg | 9.0 to 32.9 deg |
-| quadrature_mc | 5 deg max | 2.3 to 28.4 deg (36 of 40) | 0.8 to 39.5 deg (17 of 40 at 4.5 ns, 2 within 5) |
-| core_current | 70 mA max | 27.6 mA | 24.8 mA |
-| breakdown | 1.6 V max | 1.539 V | 1.455 V |
-| thin_oxide | 1.32 V max | 0.946 V | 0.60 V |
-| swing | 100 mV min | 152.8 mV | 112.6 mV |
-| amplitude_balance | 1 dB max | 0.001 dB | 0.48 dB |
+| quadrature | 3 deg max | 0.22 deg | 11.5 to 64.8 deg |
+| quadrature_mc | 5 deg max | 2.3 to 28.4 deg (36 of 40, first setting) | 0.84 to 42.1 deg (14 of 40, 2 within 5) |
+| core_current | 70 mA max | 27.7 mA | 24.8 mA |
+| breakdown | 1.6 V max | 1.541 V | 1.519 V |
+| thin_oxide | 1.32 V max | 0.932 V | 0.60 V |
+| swing | 100 mV min | 153.3 mV | 112 mV |
+| amplitude_balance | 1 dB max | 0.000 dB | 2.03 dB |
 
 Three causes, each in the design review's table:
 
 - **Wiring capacitance** (row 36). f0 falls by 15% at tt and 1.65 V (69.4 against 81.8 GHz), as the back-annotation of the quarter foretold.
 - **Bias current** (row 44). The banded HBTs run 10% below the schematic (1.34 against 1.50 mA per emitter at tt). The tail's emitter net falls back to squares, which counts the degeneration's 20 um head as a line, and how much of the 10% that is has not been measured. With less current the core has less start-up margin, and at fast_cold it does not start at 0.5 V.
-- **Asymmetry** (rows 39 and 42). XA and XB differ (10.1 against 14.7 ohm between the C2 plates), and the pair-node feeds, the S feed and the feed coils sit on some sides only. The pairs lock 9 to 33 degrees off quadrature; which asymmetry dominates has not been measured.
+- **Asymmetry** (rows 39 and 42). XA and XB differ (10.1 against 14.7 ohm between the C2 plates), and the pair-node feeds, the S feed and the feed coils sit on some sides only. The pairs lock 11.5 to 65 degrees off quadrature. Which asymmetry dominates has not been measured.
 
 ## Faults
 
@@ -424,18 +473,16 @@ The faults of the specification that concern the VCO are `[[fault]]` entries of 
 
 ## CI cost
 
-The whole VCO adds its drawing, its extraction and its drc and lvs to the flow, and its benches now run on an extracted netlist with 155 nodes and 76 devices. One extracted transient of the osc bench (6 ns at the 0.05 ps step) costs 1.7 core-minutes (a one-off timing at tt on the extraction of this note's drawing, before the bias cells were placed), against 1.1 for the schematic and the plan's 0.7. The mismatch run is therefore cut in periods, to 4.5 ns, which the plan allows; corners and samples stay.
+The converged setting makes each extracted transient of the osc bench cost about as much as the first bench's did (1.07 of its Newton iterations at the three grid points of the convergence study), because it runs 11 ns at 0.1 ps where the first ran 6 ns at 0.05 ps. The mc bench now runs the osc bench's length, 11 ns against 4.5 ns, so each of its 40 transients costs about 1.26 times as much as before (Newton iterations on the extracted VCO at tt). The sizer's 27 transients (three band steps of three corners at three tuning voltages) run the same setting, against 3 ns of gear at 0.1 ps and reltol 1e-3 before, which makes each about 4.3 times dearer on the schematic.
 
-Run: `.ci/run` on a clean clone of commit 2369828 with an empty HOME, under `taskset -c 0,1` (two cores), while another signoff run used the other six cores. The run had not finished its faults when this note was written, so that part is an estimate:
+Run: `.ci/run` on a clean clone of commit 1d646a5 with an empty HOME and ../shared beside it, under `taskset -c 0,1` (two cores), while a second clean clone ran under `taskset -c 2-7` and the studies of this note shared those six cores. The step minutes below are read from the files that each step leaves, because the run had not ended when this note was written:
 
-| Step | Minutes |
+| Step | Minutes on two cores |
 |---|---|
-| Install (apt, tools, python) | under 1 |
-| Build (`make vco`: the sizer, both extractions, the device library, the three cells and their rules) | about 15 |
-| pytest (804 tests) | 3.8 |
-| signoff: lvs of three cells | 6.6 |
-| signoff: osc, tune and mc (15 transients of 6 ns, 40 of 4.5 ns, extracted), the spec group as signoff timed it | 72.5 |
-| signoff: faults (three builds with extraction, 18 extracted transients, two rule and LVS runs) | about 25, estimated |
-| Total | about 125 |
+| Install (apt, tools, python) | 0.4 |
+| Build (`make vco`: the sizer, both extractions, the device library, the three cells and their rules) | 29.9 |
+| pytest (876 passed and 9 expected failures) | 2.7 |
+| signoff: lvs of three cells | 6.8 |
+| signoff: spec and faults | not finished when this note was written |
 
-The plan's 60 minutes on two cores does not hold. The faults' transients and the 0.05 ps step, which the time-step study still finds too coarse at fast_cold, are the largest items; the budget stays on the pending list (`todo:ci_budget`).
+The build alone has doubled (15 minutes before), because the sizer's transients now run the benches' setting. The plan's 60 minutes on two cores does not hold, and the budget stays on the pending list (`todo:ci_budget`).
