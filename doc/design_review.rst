@@ -504,7 +504,7 @@ own runs on the schematic and extraction of commit 8dd3a97.
      - f0 keeps falling after the 12 ns reference: on the schematic at tt
        and 1.65 V from 81.728 GHz at 12 ns to 81.630 GHz at 40 ns, with a
        time constant of about 20 ns, four times the HBTs' thermal one. With
-       the tuning network's three 2 pF decoupling capacitors at a tenth of
+       the tuning network's 2 pF decoupling capacitors at a tenth of
        their area the drift grew (0.45% over 20 ns) and quickened, so the
        tuning network's bias nodes take part. The cause is not established.
      - Not fixed. The 12 ns reference does not cover it, so every f0 read

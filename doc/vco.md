@@ -179,7 +179,7 @@ Every transient of the project runs at one setting, `benches/transient.spice`: t
 
 ### Convergence study
 
-The first benches set no tolerance, so ngspice ran them at reltol = 1e-3 with gear at 0.05 ps for 6 ns, and there the transients were not converged. The convergence study (`python -m ondloopsizer.convergence`, the first step of `make characterise`) chose the present setting. It runs the osc bench's transient, with the bench's kick, at these points:
+The first benches set no tolerance, so ngspice ran them at reltol = 1e-3 with gear at 0.05 ps for 6 ns, and there the transients were not converged. The convergence study (`python -m ondloopsizer.convergence`, the first step of `make characterise`) looks for the cheapest setting that converges. It runs the osc bench's transient, with the bench's kick, at these points:
 
 - the schematic and the extracted VCO, at tt, slow_hot and fast_cold and at vtune 0.5, 1.65 and 2.8 V;
 - mismatch samples 1 to 4 of each, at tt and 1.65 V, with the kit's mismatch models and the sample's number as the seed, as signoff draws them.
@@ -189,9 +189,9 @@ The reference of each point is the finest setting (gear, 0.025 ps, reltol 1e-5) 
 The study works in two stages:
 
 1. At three grid points (the schematic at tt and 1.65 V, the schematic at fast_cold and 0.5 V, which was the slowest start of the first mode study, and the extracted VCO at tt and 1.65 V) it runs all 24 settings of reltol 1e-3, 1e-4 and 1e-5, gear and trap, and 0.2, 0.1, 0.05 and 0.025 ps, for 8 ns. A setting holds numerically when its windows at 4, 4.5, ... 8 ns agree with the reference's windows at the same instants.
-2. The bench's length is the longest settling time of the counted points, rounded up to 0.5 ns. The three cheapest settings that hold numerically at every grid point then run for that length at every counted point. A setting is chosen when its window agrees both with the reference at that instant and with the reference's last window, at every counted point. The cost is ngspice's count of Newton iterations, which does not depend on the load of the machine.
+2. The bench's length is the longest settling time of the counted points, rounded up to 0.5 ns. The two cheapest settings that hold numerically at every grid point then run for that length at every counted point. A setting is chosen when its window agrees both with the reference at that instant and with the reference's last window, at every counted point. The cost is ngspice's count of Newton iterations, which does not depend on the load of the machine.
 
-Run: `python -m ondloopsizer.convergence --schematic /tmp/old/cells/vco.spice --extracted /tmp/old/build/extract/vco.spice --out build/studies`, the study of commit 1d646a5 on the schematic and the extraction of commit 8dd3a97 (the sizing before this setting; the re-sized schematic differs only in the sides of the coupling and S capacitors, by +0.15% and -0.07%). The settling times of the references:
+Run: `python -m ondloopsizer.convergence --schematic /tmp/old/cells/vco.spice --extracted /tmp/old/build/extract/vco.spice --out build/studies`, the study as committed here, on the schematic and the extraction of commit 8dd3a97 built in a clean clone (the sizing before this setting; the re-sized schematic differs only in the sides of the coupling and S capacitors, by +0.15% and -0.07%). The settling times of the references:
 
 | Netlist | Corner | vtune (V) | Sample | f0 (GHz) | Error (deg) | Least swing (mV) | Settled at (ns) |
 |---|---|---|---|---|---|---|---|
@@ -225,7 +225,7 @@ The study's report (`build/studies/convergence.md`) lists all 24 settings. Six r
 - **Length.** The longest settling time of a counted point is 11 ns, so the bench runs 11 ns, against the first bench's 6 ns (4.5 ns for mc). The schematic at fast_cold and 0.5 V closes on quadrature with a time constant of about 2.4 ns (1.73 degrees at 6 ns, 0.13 degrees at 12 ns). Three other points lie 30 to 65 degrees off quadrature and still creep by about 0.1 degree per ns after 6 ns (mismatch sample 3, and the extracted VCO at slow_hot and fast_cold at 2.8 V).
 - **No setting holds at every point.** The two cheapest settings that hold at every grid point (trap at 0.1 ps, reltol 1e-4 and 1e-5) ran for 11 ns at all 18 counted points. Both hold at the nine schematic corner points and on the extracted VCO at tt. At reltol 1e-4 they miss on the quadrature error of the extracted VCO at slow_hot (0.17 and 1.18 degrees at 1.65 and 2.8 V) and at fast_cold and 2.8 V (0.13 degree against the 12 ns end), on the error of mismatch samples 1, 2 and 3 (0.22, 0.11 and 1.33 degrees), and on f0 at sample 4 (-0.126%). At 1e-5 the misses are the same, except that sample 2 holds. The misses are the points whose pairs lock far from quadrature or in a mismatch sample. There the lock turns about 8.5 degrees per percent of pair detuning (review notes, section Quadrature coupling), so a numerical frequency error of 0.02% between the pairs moves the error by about 0.17 degree. The study carried two candidates, so the finer settings (0.05 ps, at twice the cost) did not run at every point. The row stays on the pending list (`todo:timestep_study`).
 - **The benches' setting.** The benches run the cheapest candidate, trap at 0.1 ps, reltol 1e-4, for 11 ns. At the three grid points this costs 1.07 of the Newton iterations of the first bench at its 6 ns (0.58 at the same length), so the convergence buys accuracy and no time.
-- **Drift beyond 12 ns.** At tt and 1.65 V f0 still falls after the reference's end: 81.773 GHz at 6 ns, 81.728 at 12 ns, 81.686 at 20 ns and 81.630 at 40 ns, with a time constant of about 20 ns, while the quadrature error stays under 0.002 degree and the swing settles by 30 ns. This is not the HBTs' thermal time constant (5.2 ns). In a one-off run with the three 2 pF decoupling capacitors of the tuning network at a tenth of their area (not repeated by any command of the project) f0 fell by 0.45% over 20 ns with a time constant of about 10 ns, so the tuning network's bias nodes take part. The cause is not established. Every f0 that the benches print therefore reads about 0.1% above the oscillator's steady state (design review row 49).
+- **Drift beyond 12 ns.** At tt and 1.65 V f0 still falls after the reference's end: 81.773 GHz at 6 ns, 81.728 at 12 ns, 81.686 at 20 ns and 81.630 at 40 ns, with a time constant of about 20 ns, while the quadrature error stays under 0.002 degree and the swing settles by 30 ns. This is not the HBTs' thermal time constant (5.2 ns). In a one-off run with the tuning network's 2 pF decoupling capacitors (xcwell, xcg and xcw) at a tenth of their area (not repeated by any command of the project) f0 fell by 0.45% over 20 ns with a time constant of about 10 ns, so the tuning network's bias nodes take part. The cause is not established. Every f0 that the benches print therefore reads above the oscillator's steady state, by about 0.2% at tt if the 40 ns run's decay goes on (design review row 49).
 
 With sw_nqs = 1 on every npn13G2 the reference at tt and 1.65 V moves f0 by -0.35% and the least swing by +3.4%, and leaves the quadrature error alone, so it changes no row.
 
@@ -461,7 +461,7 @@ Three causes, each in the design review's table:
 
 ## Faults
 
-The faults of the specification that concern the VCO are `[[fault]]` entries of `signoff/vco.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project before it remakes the drawing (`make redraw`) or the drawing and its extraction (`make relayout`). Run: `signoff run signoff/vco.toml -v` on the drawing of commit 2369828 with an earlier naming of the extraction (the first full run of the whole VCO), and the `.ci/run` of commit 39a49f9 (section CI cost).
+The faults of the specification that concern the VCO are `[[fault]]` entries of `signoff/vco.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project before it remakes the drawing (`make redraw`) or the drawing and its extraction (`make relayout`). Run: `signoff run signoff/vco.toml` in the `.ci/run` of a clean clone of commit 1d646a5 under `taskset -c 2-7` (section CI cost), at the benches' present setting. The outcomes are the same as in the first full run of the whole VCO (commit 2369828) and in the `.ci/run` of commit 39a49f9.
 
 | Fault | Entry | Outcome |
 |---|---|---|
