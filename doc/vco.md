@@ -2,7 +2,7 @@
 
 The VCO is four identical quarter cells around a star centre S. Each quarter is a Colpitts stage: an npn13G2 core whose base coil runs to S, C2 from the emitter to the pair node, an npn13G2 tail source, an npn13G2 cascode and an rppd collector load. Quarters 0 and 2 form pair A and quarters 1 and 3 pair B. The pairs are coupled through the common-mode network at S, which makes the in-phase state lossy at the second harmonic, so the fundamentals settle in quadrature. The cell `vco` in `cells/vco.spice` is written by the sizer (`make vco`, which runs `ondloopsizer size`) from `designs/vco.toml` and the HBT sweep. It holds only kit devices and our `inductor2` coils; the bench supplies vcc, vtune, the loads and their DC blocks.
 
-This note is the start of the datasheet. Every figure names the run that made it. The quarter cell and the whole VCO are drawn, extracted and signed off as cells (sections Quarter layout to Figures after extraction). The specification rows are judged on the extracted VCO, which runs about 15% low in frequency and does not yet meet them.
+This note is the start of the datasheet. Every figure names the run that made it, and a run made at the first bench setting (before the convergence study) says so. The quarter cell and the whole VCO are drawn, extracted and signed off as cells (sections Quarter layout to Figures after extraction). The specification rows are judged on the extracted VCO, which runs about 15% low in frequency and does not yet meet them.
 
 ## Ports
 
@@ -475,14 +475,18 @@ The faults of the specification that concern the VCO are `[[fault]]` entries of 
 
 The converged setting makes each extracted transient of the osc bench cost about as much as the first bench's did (1.07 of its Newton iterations at the three grid points of the convergence study), because it runs 11 ns at 0.1 ps where the first ran 6 ns at 0.05 ps. The mc bench now runs the osc bench's length, 11 ns against 4.5 ns, so each of its 40 transients costs about 1.26 times as much as before (Newton iterations on the extracted VCO at tt). The sizer's 27 transients (three band steps of three corners at three tuning voltages) run the same setting, against 3 ns of gear at 0.1 ps and reltol 1e-3 before, which makes each about 4.3 times dearer on the schematic.
 
-Run: `.ci/run` on a clean clone of commit 1d646a5 with an empty HOME and ../shared beside it, under `taskset -c 0,1` (two cores), while a second clean clone ran under `taskset -c 2-7` and the studies of this note shared those six cores. The step minutes below are read from the files that each step leaves, because the run had not ended when this note was written:
+Two clean clones of commit 1d646a5 ran `.ci/run` at once, each with an empty HOME and ../shared beside it. One ran under `taskset -c 0,1` (two cores) for the budget. The other ran under `taskset -c 2-7` (six cores), and the schematic benches, the mode, Greenhouse and back-annotation runs of this note shared those six cores with it. The six-core run ended with exit 0 and SIGNOFF OPEN, every failing item on the pending list, and printed its step minutes. The two-core run's minutes up to pytest are read from the files that each step leaves, and signoff's from its own report. Its faults had not finished when this note was written, so their minutes are the six-core run's scaled by the ratio of the two spec groups (2.07):
 
-| Step | Minutes on two cores |
-|---|---|
-| Install (apt, tools, python) | 0.4 |
-| Build (`make vco`: the sizer, both extractions, the device library, the three cells and their rules) | 29.9 |
-| pytest (876 passed and 9 expected failures) | 2.7 |
-| signoff: lvs of three cells | 6.8 |
-| signoff: spec and faults | not finished when this note was written |
+| Step | Plan | Two cores | Six cores, shared |
+|---|---|---|---|
+| Install (apt, tools, python) | 5 with the build | 0.4 | 0.8 |
+| Build (`make vco`: the sizer, both extractions, the device library, the three cells and their rules) | | 29.9 | 22.8 |
+| pytest (876 passed, 9 expected failures) | 3 | 2.7 | 2.5 |
+| signoff: drc, lvs and the extraction check of three cells | 8 | 6.8 (beside spec) | under 1 (beside spec) |
+| signoff: osc, tune and mc (15 transients and 40 mismatch samples of 11 ns on the extracted VCO) | 20 | 70.1 | 33.8 |
+| signoff: pnoise | 4 | not built | not built |
+| signoff: faults (three builds with extraction, 18 extracted transients, the rule script and lvs) | 8 | about 53, estimated | 25.7 |
+| Charge pump, loop and its fault | 4 | not built | not built |
+| Total | 52 | about 156, estimated | 85.5 |
 
-The build alone has doubled (15 minutes before), because the sizer's transients now run the benches' setting. The plan's 60 minutes on two cores does not hold, and the budget stays on the pending list (`todo:ci_budget`).
+The build has doubled against the first drawn VCO's 15 minutes on two cores, because the sizer's 27 transients now run the benches' setting, and the spec group and the faults stay as dear as before because the converged transient costs about what the first one did. The plan's 60 minutes on two cores does not hold, by a factor of about 2.6. Cutting periods is not open, because the convergence study sets the length. What is left is a smaller extracted netlist (fewer resistor segments and capacitance lumped per net, which the plan allows) and fewer fault builds. Both change the plan and need a design review, so the budget stays on the pending list (`todo:ci_budget`).
