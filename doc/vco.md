@@ -151,15 +151,15 @@ The first bench setting (gear, 0.05 ps, reltol 1e-3, 6 ns, on the schematic of c
 
 ## Mismatch
 
-The mc bench is the osc run at vtune 1.65 V and tt with 40 fixed-seed mismatch samples. The row (at most 5 degrees in every sample) is not met. Run as above:
+The mc bench is the osc run at vtune 1.65 V and tt with 40 fixed-seed mismatch samples. The row (at most 5 degrees in every sample) is not met. Run: `signoff sim signoff/vco.toml mc --schematic --samples 40` on the schematic of commit 1d646a5, at the benches' present setting:
 
 | Samples measured | Least | Median | Largest | Within 5 degrees |
 |---|---|---|---|---|
-| 36 of 40 | 2.28 deg | 8.99 deg | 28.44 deg | 6 |
+| 36 of 40 | 2.28 deg | 8.87 deg | 38.19 deg | 6 |
 
-Samples 12, 21, 36 and 37 never settle: the amplitude or the quadrature error still moves between the halves of the measured window. The kit's mismatch model gives every npn13G2 instance an area spread of 10% (one sigma) whatever its Nx, which moves C1 and the tail current of each quarter. The pairs then differ in frequency by more than the S coupling can pull: the locked frequency of the 36 measured samples spreads with a sigma of 0.62 GHz (80.45 to 82.95 GHz), and the coupling that has to absorb the difference between the pairs settles in 0.5 to 8 ns from an in-phase start (mode study).
+Samples 12, 21, 36 and 37 never settle: the period or the quadrature error still moves between the halves of the measured window. At the first bench setting (signoff run of commit f4238c2) the same 36 samples were measured from 2.28 to 28.44 degrees with a median of 8.99 degrees, so the least and the count within 5 degrees stand and the largest grew by 9.8 degrees. The kit's mismatch model gives every npn13G2 instance an area spread of 10% (one sigma) whatever its Nx, which moves C1 and the tail current of each quarter. The pairs then differ in frequency by more than the S coupling can pull: the locked frequency of the 36 measured samples spreads with a sigma of 0.63 GHz (80.40 to 82.99 GHz), and the coupling that has to absorb the difference between the pairs settles in 0.5 to 8 ns from an in-phase start (mode study).
 
-This run was made at the first bench setting and has not been repeated on the schematic. The convergence study re-read samples 1 to 4 at the finest setting and 12 ns: 4.88, 3.24, 29.68 and 2.71 degrees, with sample 3 still closing by about 0.1 degree per ns.
+The convergence study's references read samples 1 to 4 at the finest setting and 12 ns as 4.88, 3.24, 29.68 and 2.71 degrees, where this run gives 5.12, 3.07, 27.53 and 2.59 degrees. Sample 3 is still closing by about 0.1 degree per ns, and the others differ by more than the study's 0.1 degree (design review row 50).
 
 Three attempts were recorded, each a full mc run of 40 samples through signoff:
 
@@ -191,7 +191,7 @@ The study works in two stages:
 1. At three grid points (the schematic at tt and 1.65 V, the schematic at fast_cold and 0.5 V, which was the slowest start of the first mode study, and the extracted VCO at tt and 1.65 V) it runs all 24 settings of reltol 1e-3, 1e-4 and 1e-5, gear and trap, and 0.2, 0.1, 0.05 and 0.025 ps, for 8 ns. A setting holds numerically when its windows at 4, 4.5, ... 8 ns agree with the reference's windows at the same instants.
 2. The bench's length is the longest settling time of the counted points, rounded up to 0.5 ns. The two cheapest settings that hold numerically at every grid point then run for that length at every counted point. A setting is chosen when its window agrees both with the reference at that instant and with the reference's last window, at every counted point. The cost is ngspice's count of Newton iterations, which does not depend on the load of the machine.
 
-Run: `python -m ondloopsizer.convergence --schematic /tmp/old/cells/vco.spice --extracted /tmp/old/build/extract/vco.spice --out build/studies`, the study as committed here, on the schematic and the extraction of commit 8dd3a97 built in a clean clone (the sizing before this setting; the re-sized schematic differs only in the sides of the coupling and S capacitors, by +0.15% and -0.07%). The settling times of the references:
+Run: `python -m ondloopsizer.convergence --schematic CLONE/cells/vco.spice --extracted CLONE/build/extract/vco.spice --out build/studies`, the study as committed here, where CLONE is a clean clone of commit 8dd3a97 after its `make vco`, so that the study ran on that commit's schematic and extraction (the sizing before this setting; the re-sized schematic differs only in the sides of the coupling and S capacitors, by +0.15% and -0.07%). The settling times of the references:
 
 | Netlist | Corner | vtune (V) | Sample | f0 (GHz) | Error (deg) | Least swing (mV) | Settled at (ns) |
 |---|---|---|---|---|---|---|---|
@@ -446,7 +446,7 @@ Against the schematic (section Figures on the schematic), with each row's limit:
 | target_high | 81 GHz min | 82.86 GHz at slow_hot | 69.39 GHz at slow_hot, 2.8 V |
 | tuning_range | 5% min | 10.5% at tt | 3.9% between 1.65 and 2.8 V at tt |
 | quadrature | 3 deg max | 0.22 deg | 11.5 to 64.8 deg |
-| quadrature_mc | 5 deg max | 2.3 to 28.4 deg (36 of 40, first setting) | 0.84 to 42.1 deg (14 of 40, 2 within 5) |
+| quadrature_mc | 5 deg max | 2.3 to 38.2 deg (36 of 40) | 0.84 to 42.1 deg (14 of 40, 2 within 5) |
 | core_current | 70 mA max | 27.7 mA | 24.8 mA |
 | breakdown | 1.6 V max | 1.541 V | 1.519 V |
 | thin_oxide | 1.32 V max | 0.932 V | 0.60 V |
