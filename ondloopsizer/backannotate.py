@@ -264,9 +264,9 @@ def report(command, sources, bench, corner, found, pool):
              "instance of that name is, and the other three quarters stay schematic, which shows how one quarter "
              "that differs from the others pulls the quadrature.", "",
              f"Every run is the osc bench at corner {corner} with its own kick and the transient setting "
-             f"({setting.label()}, saved from {setting.start * 1e9:g} ns). The figures are taken over the last {waveform.PERIODS} periods of out0. The "
-             "swing is the least fundamental peak of the four loaded outputs. A shift is the run's figure less the "
-             "schematic's at the same tuning voltage.", "",
+             f"({setting.label()}, saved from {setting.start * 1e9:g} ns). The figures are taken over the last "
+             f"{waveform.PERIODS} periods of out0. The swing is the least fundamental peak of the four loaded outputs. "
+             "A shift is the run's figure less the schematic's at the same tuning voltage.", "",
              "| Netlist | vtune (V) | f0 (GHz) | f0 shift (MHz) | f0 shift (%) | Swing (mV) | Swing shift (mV) "
              "| Quadrature error (deg) | Error shift (deg) | Sequence |",
              "|---|---|---|---|---|---|---|---|---|---|"]

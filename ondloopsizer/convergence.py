@@ -486,8 +486,9 @@ def report(outcome):
 
     if outcome["drift"]:
         drift = outcome["drift"]
-        lines += ["", "## Drift beyond the reference", "", f"One run of the schematic at tt and 1.65 V ({DRIFT.label()}, "
-                  "saved from the start) shows how the figures move after the reference's end:", "",
+        lines += ["", "## Drift beyond the reference", "",
+                  f"One run of the schematic at tt and 1.65 V ({DRIFT.label()}, saved from the start) shows how the "
+                  "figures move after the reference's end:", "",
                   "| Window end (ns) | f0 (GHz) | Error (deg) | Least swing (mV) |", "|---|---|---|---|"]
         for end in sorted(drift):
             value = drift[end]

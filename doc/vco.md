@@ -223,7 +223,7 @@ The study's report (`build/studies/convergence.md`) lists all 24 settings. Six r
 - **Tolerance.** reltol = 1e-3 holds at no step at all three grid points. On the extracted VCO a finer step is worse at that tolerance (-2.0% in f0 at 0.025 ps against -0.12% at 0.05 ps), which is the scatter that the first time-step study could not explain. At 1e-4 and 1e-5 the figures approach the reference as the step shrinks.
 - **Method.** Gear damps, and at 0.1 ps it reads f0 0.115% low at tt and the extracted VCO's error 0.35 degrees high. Trap holds at 0.1 ps at all three grid points. At 0.2 ps no setting holds at all three (trap at 1e-4 reads f0 0.107% low at tt).
 - **Length.** The longest settling time of a counted point is 11 ns, so the bench runs 11 ns, against the first bench's 6 ns (4.5 ns for mc). The schematic at fast_cold and 0.5 V closes on quadrature with a time constant of about 2.4 ns (1.73 degrees at 6 ns, 0.13 degrees at 12 ns). Three other points lie 30 to 65 degrees off quadrature and still creep by about 0.1 degree per ns after 6 ns (mismatch sample 3, and the extracted VCO at slow_hot and fast_cold at 2.8 V).
-- **No setting holds at every point.** The two cheapest settings that hold at every grid point (trap at 0.1 ps, reltol 1e-4 and 1e-5) ran for 11 ns at all 18 counted points. Both hold at the nine schematic corner points and on the extracted VCO at tt. At reltol 1e-4 they miss on the quadrature error of the extracted VCO at slow_hot (0.17 and 1.18 degrees at 1.65 and 2.8 V) and at fast_cold and 2.8 V (0.13 degree against the 12 ns end), on the error of mismatch samples 1, 2 and 3 (0.22, 0.11 and 1.33 degrees), and on f0 at sample 4 (-0.126%). At 1e-5 the misses are the same, except that sample 2 holds. The misses are the points whose pairs lock far from quadrature or in a mismatch sample. There the lock turns about 8.5 degrees per percent of pair detuning (review notes, section Quadrature coupling), so a numerical frequency error of 0.02% between the pairs moves the error by about 0.17 degree. The study carried two candidates, so the finer settings (0.05 ps, at twice the cost) did not run at every point. The row stays on the pending list (`todo:timestep_study`).
+- **No setting holds at every point.** The two cheapest settings that hold at every grid point (trap at 0.1 ps, reltol 1e-4 and 1e-5) ran for 11 ns at all 18 counted points. Both hold at the nine schematic corner points and on the extracted VCO at tt. At reltol 1e-4 they miss on the quadrature error of the extracted VCO at slow_hot (0.17 and 1.18 degrees at 1.65 and 2.8 V) and at fast_cold and 2.8 V (0.13 degree against the 12 ns end), on the error of mismatch samples 1, 2 and 3 (0.22, 0.11 and 1.33 degrees), and on f0 at sample 4 (-0.126%). At 1e-5 the misses are the same, except that sample 2 holds. The misses are the points whose pairs lock far from quadrature or in a mismatch sample. There the lock turns about 8.5 degrees per percent of pair detuning (Review notes on the first drawn VCO, section Quadrature coupling), so a numerical frequency error of 0.02% between the pairs moves the error by about 0.17 degree. The study carried two candidates, so the finer settings (0.05 ps, at twice the cost) did not run at every point. The row stays on the pending list (`todo:timestep_study`).
 - **The benches' setting.** The benches run the cheapest candidate, trap at 0.1 ps, reltol 1e-4, for 11 ns. At the three grid points this costs 1.07 of the Newton iterations of the first bench at its 6 ns (0.58 at the same length), so the convergence buys accuracy and no time.
 - **Drift beyond 12 ns.** At tt and 1.65 V f0 still falls after the reference's end: 81.773 GHz at 6 ns, 81.728 at 12 ns, 81.686 at 20 ns and 81.630 at 40 ns, with a time constant of about 20 ns, while the quadrature error stays under 0.002 degree and the swing settles by 30 ns. This is not the HBTs' thermal time constant (5.2 ns). In a one-off run with the tuning network's 2 pF decoupling capacitors (xcwell, xcg and xcw) at a tenth of their area (not repeated by any command of the project) f0 fell by 0.45% over 20 ns with a time constant of about 10 ns, so the tuning network's bias nodes take part. The cause is not established. Every f0 that the benches print therefore reads above the oscillator's steady state, by about 0.2% at tt if the 40 ns run's decay goes on (design review row 49).
 
