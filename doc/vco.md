@@ -375,7 +375,7 @@ The fall comes from the wiring capacitance, not its resistance. In one-off runs 
 
 ### Re-centring
 
-We tried to re-centre the sizing by giving the sizer the drawn quarter's wiring. With a `[layout] wiring` entry in the design file the sizer adds the budget above to the quarter in every one of its own benches (`make quarter-wiring` writes it; the schematic itself stays free of these capacitors), so that it sizes the varactor and the coupling capacitor for the extracted band. Three attempts, each `ondloopsizer size` on a copy of `designs/vco.toml` with `wiring = "build/vco/quarter_wiring.toml"`:
+We tried to re-centre the sizing by giving the sizer the drawn quarter's wiring. With a `[layout] wiring` entry in the design file the sizer adds the budget above to the quarter in every one of its own benches (`make quarter-wiring` writes it; the schematic itself stays free of these capacitors), so that it sizes the varactor and the coupling capacitor for the extracted band. Three attempts, each `ondloopsizer size` on a copy of `designs/vco.toml` with `wiring = "build/vco/quarter_wiring.toml"`, made with the sizer's first transients (3 ns of gear at 0.1 ps and reltol 1e-3) and not repeated:
 
 | Attempt | Tank | Sizer's answer |
 |---|---|---|
@@ -455,7 +455,7 @@ Against the schematic (section Figures on the schematic), with each row's limit:
 
 Three causes, each in the design review's table:
 
-- **Wiring capacitance** (row 36). f0 falls by 15% at tt and 1.65 V (69.4 against 81.8 GHz), as the back-annotation of the quarter foretold.
+- **Wiring capacitance** (row 36). f0 falls by 15% at tt and 1.65 V (69.45 against 81.71 GHz), as the back-annotation of the quarter foretold.
 - **Bias current** (row 44). The banded HBTs run 10% below the schematic (1.34 against 1.50 mA per emitter at tt). The tail's emitter net falls back to squares, which counts the degeneration's 20 um head as a line, and how much of the 10% that is has not been measured. With less current the core has less start-up margin, and at fast_cold it does not start at 0.5 V.
 - **Asymmetry** (rows 39 and 42). XA and XB differ (10.1 against 14.7 ohm between the C2 plates), and the pair-node feeds, the S feed and the feed coils sit on some sides only. The pairs lock 11.5 to 65 degrees off quadrature. Which asymmetry dominates has not been measured.
 
