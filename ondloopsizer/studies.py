@@ -713,7 +713,8 @@ def star_study(netlist, bench, corners, sizing, sizing_path=SIZING):
                  "|---|---|---|---|---|---|"]
         lines += [f"| {star_label(row)} | {row['target_ff']:.3f} | {row['side_um']:g} | {row['drawn_ff']:.3f} "
                   f"| {row['resonance_ghz']:.2f} | {row['ratio']:.4f} |" for row in capacitors]
-        lines += ["", f"Every run is the osc bench with its own kick and tran line, {bench.setting.stop * 1e9:g} ns. "
+        lines += ["", "Every run is the osc bench with its own kick and transient setting, "
+                  f"{bench.setting.stop * 1e9:g} ns. "
                   f"A cell holds the quadrature error in degrees over the last {waveform.PERIODS} periods, with the "
                   "sequence where it is not 0, 90, 180, 270, or why the waveform gives no figure. The last column "
                   f"counts the measured points under {STAR_WITHIN_DEG:g} deg. The study sets no limit.", "",

@@ -109,15 +109,17 @@ The impedance into S with the termination in place (`make vco` of commit 1d646a5
 
 This is the opposite of the plan's first rule, which kept the resonances away from 2 f0. The fourth harmonic sees a low impedance, away from any resonance.
 
-Run (at the first bench setting, and not repeated under the present one): `python -m ondloopsizer.studies star --netlist cells/vco.spice --out build/studies` on the schematic of commit 4c339db, before the coil was sized with its leads (d 23.87 um, coupling capacitor 161.2 fF, S capacitor 90.2 fF); it was not repeated on the present schematic. The osc bench (20-degree start, 6 ns) with the S capacitor at the sized value, at 0.67 and 1.33 times it, and at the values that put the in-phase resonance at 0.85 and 1.15 of the middle of the 2 f0 band. Quadrature error in degrees ("n/s" where the run never settled, with the error it drifted through):
+Run: `python -m ondloopsizer.studies star --netlist cells/vco.spice --out build/studies` on the schematic of commit 1d646a5, at the benches' setting (11 ns). The osc bench (20-degree start) with the S capacitor at the sized value, at 0.67 and 1.33 times it, and at the values that put the in-phase resonance at 0.85 and 1.15 of the middle of the 2 f0 band. Quadrature error in degrees over the last 40 periods:
 
 | S capacitor | Resonance | tt 0.5 | tt 1.65 | tt 2.8 | slow_hot 0.5 | slow_hot 1.65 | slow_hot 2.8 | fast_cold 0.5 | fast_cold 1.65 | fast_cold 2.8 | Under 3 deg |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 59.2 fF | 1.150 | n/s, 54 to 57 | 0.01 | 0.01 | 87.01 | 1.02 | 89.14 | 0.49 | 5.40 | 0.05 | 5 of 9 |
-| 60.4 fF (0.67 times) | 1.140 | n/s, 47 to 50 | 0.01 | 0.01 | 87.13 | 0.48 | 88.99 | 0.46 | 3.52 | 0.04 | 5 of 9 |
-| 90.2 fF (sized) | 0.975 | 0.01 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.09 | 0.00 | 0.04 | 9 of 9 |
-| 120.0 fF (1.33 times) | 0.880 | 0.01 | 0.02 | 0.03 | 0.00 | 0.01 | 0.01 | 12.63 | 0.15 | 41.84 | 7 of 9 |
-| 132.9 fF | 0.850 | 0.02 | 0.35 | 0.25 | 0.00 | 0.01 | 0.02 | n/s, 4.3 to 1.2 | 0.45 | 42.35 | 7 of 9 |
+| 59.0 fF | 1.150 | 88.48 | 0.01 | 0.00 | 89.99 | 0.06 | 89.98 | 3.34 | 0.15 | 0.02 | 5 of 9 |
+| 60.2 fF (0.67 times) | 1.141 | 88.33 | 0.00 | 0.00 | 89.99 | 0.01 | 89.97 | 3.14 | 0.30 | 0.02 | 5 of 9 |
+| 89.8 fF (sized) | 0.975 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.22 | 0.00 | 0.00 | 9 of 9 |
+| 119.4 fF (1.33 times) | 0.880 | 0.00 | 0.03 | 0.01 | 0.00 | 0.00 | 0.00 | 89.85 | 0.03 | 89.56 | 7 of 9 |
+| 132.3 fF | 0.850 | 0.00 | 0.09 | 0.01 | 0.00 | 0.00 | 0.00 | 89.20 | 0.10 | 270.38 | 7 of 9 |
+
+The counts under 3 degrees are those of the first bench setting (6 ns, on the schematic of commit 4c339db, whose coil was sized without its leads), but not every point is. Above the band, fast_cold at 0.5 V now misses (3.34 and 3.14 degrees) where fast_cold at 1.65 V now holds. The points that the first run left unsettled or 4 to 42 degrees off quadrature now end near 90 degrees, the in-phase state.
 
 Above the band the in-phase mode wins at slow_hot, below it at fast_cold. Only the sized value holds all nine points, so the margin on this capacitor is less than a third either way. The MIM corners (plus or minus 10%) are inside that, and the slow and fast corners above include them, but a layout that adds tens of fF at S will move the resonance. The extracted S capacitance must therefore be counted by the sizer once the layout exists.
 
