@@ -477,18 +477,18 @@ The faults of the specification that concern the VCO are `[[fault]]` entries of 
 
 The converged setting makes each extracted transient of the osc bench cost about as much as the first bench's did (1.07 of its Newton iterations at the three grid points of the convergence study), because it runs 11 ns at 0.1 ps where the first ran 6 ns at 0.05 ps. The mc bench now runs the osc bench's length, 11 ns against 4.5 ns, so each of its 40 transients costs about 1.26 times as much as before (Newton iterations on the extracted VCO at tt). The sizer's 27 transients (three band steps of three corners at three tuning voltages) run the same setting, against 3 ns of gear at 0.1 ps and reltol 1e-3 before, which makes each about 4.3 times dearer on the schematic.
 
-Two clean clones of commit 1d646a5 ran `.ci/run` at once, each with an empty HOME and ../shared beside it. One ran under `taskset -c 0,1` (two cores) for the budget. The other ran under `taskset -c 2-7` (six cores), and the schematic benches, the mode, Greenhouse and back-annotation runs of this note shared those six cores with it. The six-core run ended with exit 0 and SIGNOFF OPEN, every failing item on the pending list, and printed its step minutes. The two-core run's minutes up to pytest are read from the files that each step leaves, and signoff's from its own report. Its faults had not finished when this note was written, so their minutes are the six-core run's scaled by the ratio of the two spec groups (2.07):
+Two clean clones of commit 1d646a5 ran `.ci/run` at once, each with an empty HOME and ../shared beside it. One ran under `taskset -c 0,1` (two cores) for the budget. The other ran under `taskset -c 2-7` (six cores), and the schematic osc and tune benches, the mode and Greenhouse studies and the back-annotation of this note shared those six cores with it. Both runs ended with exit 0 and SIGNOFF OPEN, every failing item on the pending list, and printed their step minutes. The minutes of signoff's groups are those of its own report:
 
 | Step | Plan | Two cores | Six cores, shared |
 |---|---|---|---|
-| Install (apt, tools, python) | 5 with the build | 0.4 | 0.8 |
+| Install (apt, tools, python) | 5 with the build | 0.8 | 0.8 |
 | Build (`make vco`: the sizer, both extractions, the device library, the three cells and their rules) | | 29.9 | 22.8 |
-| pytest (876 passed, 9 expected failures) | 3 | 2.7 | 2.5 |
+| pytest (876 passed, 9 expected failures) | 3 | 2.6 | 2.5 |
 | signoff: drc, lvs and the extraction check of three cells | 8 | 6.8 (beside spec) | under 1 (beside spec) |
 | signoff: osc, tune and mc (15 transients and 40 mismatch samples of 11 ns on the extracted VCO) | 20 | 70.1 | 33.8 |
 | signoff: pnoise | 4 | not built | not built |
-| signoff: faults (three builds with extraction, 18 extracted transients, the rule script and lvs) | 8 | about 53, estimated | 25.7 |
+| signoff: faults (three builds with extraction, 18 extracted transients, the rule script and lvs) | 8 | 28.4 | 25.7 |
 | Charge pump, loop and its fault | 4 | not built | not built |
-| Total | 52 | about 156, estimated | 85.5 |
+| Total | 52 | 131.8 | 85.5 |
 
-The build has doubled against the first drawn VCO's 15 minutes on two cores, because the sizer's 27 transients now run the benches' setting, and the spec group and the faults stay as dear as before because the converged transient costs about what the first one did. The plan's 60 minutes on two cores does not hold, by a factor of about 2.6. Cutting periods is not open, because the convergence study sets the length. What is left is a smaller extracted netlist (fewer resistor segments and capacitance lumped per net, which the plan allows) and fewer fault builds. Both change the plan and need a design review, so the budget stays on the pending list (`todo:ci_budget`).
+The build has doubled against the first drawn VCO's 15 minutes on two cores, because the sizer's 27 transients now run the benches' setting, and the spec group and the faults stay as dear as before because the converged transient costs about what the first one did. The plan's 60 minutes on two cores does not hold, by a factor of 2.2. Cutting periods is not open, because the convergence study sets the length. What is left is a smaller extracted netlist (fewer resistor segments and capacitance lumped per net, which the plan allows) and fewer fault builds. Both change the plan and need a design review, so the budget stays on the pending list (`todo:ci_budget`).
