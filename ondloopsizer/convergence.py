@@ -114,9 +114,7 @@ def window(time, outputs, end, span=FIRST.window):
     if end > time[-1] * (1 + 1e-9) or end - span < time[0] - slack:
         raise MeasureError(f"a window from {(end - span) * 1e9:.4g} to {end * 1e9:.4g} ns is outside the run")
     inside = (time >= end - span) & (time <= end)
-    found = waveform.oscillation(time[inside], [np.asarray(values)[inside] for values in outputs])
-    return {"f0_ghz": found.frequency / 1e9, "quad_err_deg": found.error, "sequence": found.sequence,
-            "swing_min_mv": min(found.amplitudes) * 1e3}
+    return studies.steady(time[inside], [np.asarray(values)[inside] for values in outputs])
 
 
 def windows(time, outputs, ends):
@@ -313,27 +311,27 @@ def judged(found, history, final, length):
     return {"numerical": compare(window_found, history[length]), "length": compare(window_found, final)}
 
 
-def grid_table(settings, found, histories, points):
-    """The grid's numerical verdicts at the grid points, each setting holding or not at every judged length."""
+def verdict_table(settings, found, points, holds):
+    """The choice table of the settings measured at the points: holds(point, entry) gives {length: pass}."""
     table = {}
     for key in settings:
         mine = {point: found[(key, point)] for point in points if (key, point) in found}
-        table[key] = {"verdicts": {point: {round(GRID_STOP * 1e9, 4): all(
-                          verdict["pass"] for verdict in numerical(value, histories[point]).values())}
-                          for point, value in mine.items()},
+        table[key] = {"verdicts": {point: holds(point, value) for point, value in mine.items()},
                       "iterations_per_ns": {point: value["iterations_per_ns"] for point, value in mine.items()}}
     return table
+
+
+def grid_table(settings, found, histories, points):
+    """The grid's numerical verdicts at the grid points, each setting holding or not at every judged length."""
+    stop = round(GRID_STOP * 1e9, 4)
+    return verdict_table(settings, found, points, lambda point, value: {stop: all(
+        verdict["pass"] for verdict in numerical(value, histories[point]).values())})
 
 
 def bench_table(settings, found, histories, finals, points, length):
-    table = {}
-    for key in settings:
-        mine = {point: found[(key, point)] for point in points if (key, point) in found}
-        table[key] = {"verdicts": {point: {length: all(verdict["pass"] for verdict in judged(
-                          value, histories[point], finals[point], length).values())}
-                          for point, value in mine.items()},
-                      "iterations_per_ns": {point: value["iterations_per_ns"] for point, value in mine.items()}}
-    return table
+    """The candidates' verdicts at the bench's length, against the reference at that instant and at its end."""
+    return verdict_table(settings, found, points, lambda point, value: {length: all(
+        verdict["pass"] for verdict in judged(value, histories[point], finals[point], length).values())})
 
 
 # REPORT
