@@ -22,10 +22,12 @@ drawing and extracting the quarter cell. Their failing cases were seen on the
 drawing in progress, with the kit's LVS deck, our extraction and the
 back-annotation runner, and the first drawing's netlists were not kept. Rows
 39 to 46 come from drawing and extracting the whole VCO, with the kit's decks,
-our extraction and the density check on the drawing in progress. Rows 47 on
-come from the convergence study of the bench setting (the third review round
+our extraction and the density check on the drawing in progress. Rows 47 to
+50 come from the convergence study of the bench setting (the third review round
 of the plan asked for rows 47 and 48), and their failing cases are the study's
-own runs on the schematic and extraction of commit 8dd3a97.
+own runs on the schematic and extraction of commit 8dd3a97. Row 51 comes from
+one-off supply-edge runs on the extraction built from the sources of commit
+a5305c2 (VCO note, section Ports).
 
 .. list-table::
    :header-rows: 1
@@ -523,4 +525,9 @@ own runs on the schematic and extraction of commit 8dd3a97.
        until then the row stays open with its misses.
      - The candidates table of the convergence study;
        ``todo:timestep_study``.
-
+   * - 51
+     - medium
+     - A 0.1 ns vcc edge lifts the cascodes to 2.568 V, past the breakdown
+       row, as their base line charges (1 pF DC blocks).
+     - Condition of use: vcc ramps over at least a microsecond.
+     - VCO note, section Ports.

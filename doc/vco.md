@@ -13,6 +13,17 @@ This note is the start of the datasheet. Every figure names the run that made it
 | vtune | input | tuning voltage, 0.5 to 2.8 V |
 | vcc, gnd | supply | 3.3 V |
 
+vcc must ramp up over a microsecond or more and must not be stepped. On a fast supply edge the cascode base line (vcb) charges through its divider and decoupling, while the collectors rise with vcc through their loads as fast as the output's DC block lets them. With small DC blocks the cascodes then pass the 1.6 V breakdown row until vcb has caught up. The largest Vce of any npn13G2 of the extracted VCO, for an edge from 0 V to the corner's supply:
+
+| Supply edge | DC blocks | tt, vtune 1.65 V | fast_cold, vtune 2.8 V |
+|---|---|---|---|
+| 0.1 ns | 10 pF | 1.449 V (core) | 1.506 V (core) |
+| 0.1 ns | 1 pF | 2.488 V (cascode) | 2.568 V (cascode) |
+| 1 ns | 1 pF | 2.200 V (cascode) | 2.244 V (cascode) |
+| 20 ns | 1 pF | 1.410 V (cascode) | 1.477 V (core) |
+
+Run: one-off decks, which no project command repeats, on the extraction that `make vco` builds from the sources of commit a5305c2: the osc bench's loads with the DC blocks named, vcc through 0.3 ohm from a ramped source, vtune through 1 kohm, no kick, at the benches' setting with the whole record saved, for 11 ns (22 ns for the 20 ns edge). The breakdown figures elsewhere in this note come from runs that start at the operating point.
+
 The quadrature sequence is set at start-up. Both senses are stable, so a system must not rely on out90 leading or lagging out0. The 160 GHz output and the 0/180 degree pairs do not depend on the sequence.
 
 ## Circuit
@@ -83,7 +94,7 @@ Operating points of `make vco` (commit 1d646a5) at the supply extremes, with the
 | Base-collector peak of the core | 0.343 V | 0.520 V |
 | Largest Vce of a bias HBT | 0.763 V | 0.881 V |
 
-Every HBT stays under the 1.6 V breakdown row and the tail above 0.3 V. The divider is proportional to vcc, so the 0.33 V supply step is shared between the tail and the cascode rather than landing on the tail alone. The core rests at 0.95 V, below the plan's 1.1 V, because C2 below C1 lets the emitter swing about 0.55 V. The cost is a forward base-collector voltage of up to 0.52 V at the current peak at fast_cold (0.55 V in the sizer's first, unconverged transients).
+Every HBT stays under the 1.6 V breakdown row and the tail above 0.3 V. The divider is proportional to vcc, so the 0.33 V between the supply corners is shared between the tail and the cascode rather than landing on the tail alone. The core rests at 0.95 V, below the plan's 1.1 V, because C2 below C1 lets the emitter swing about 0.55 V. The cost is a forward base-collector voltage of up to 0.52 V at the current peak at fast_cold (0.55 V in the sizer's first, unconverged transients).
 
 ## Start-up
 
@@ -425,8 +436,8 @@ Run: `signoff run signoff/vco.toml` in `.ci/run` on a clean clone of commit 1d64
 
 | vtune (V) | Corner | f0 (GHz) | Quadrature error (deg) | Least swing (mV) | Balance (dB) | Core current (mA) | Peak Vce (V) | Thin oxide (V) | Pout (dBm) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.5 | tt | not settled (79.5 to 70 deg) | | | | | | | |
-| 0.5 | slow_hot | not settled (80.6 to 66.5 deg) | | | | | | | |
+| 0.5 | tt | pairs not locked (they slip) | | | | | | | |
+| 0.5 | slow_hot | pairs not locked (they slip) | | | | | | | |
 | 0.5 | fast_cold | no oscillation | | | | | | | |
 | 1.65 | tt | 69.45 | 11.52 | 135 | 0.33 | 24.8 | 1.412 | 0.60 | -7.37 |
 | 1.65 | slow_hot | 67.11 | 15.67 | 112 | 0.23 | 24.0 | 1.313 | 0.51 | -8.99 |
@@ -443,7 +454,7 @@ Against the schematic (section Figures on the schematic), with each row's limit:
 
 | Row | Limit | Schematic | Extracted, where measured |
 |---|---|---|---|
-| f_min | 70 GHz min | 74.17 GHz at slow_hot | 67.11 GHz at slow_hot, 1.65 V; nothing settles at 0.5 V |
+| f_min | 70 GHz min | 74.17 GHz at slow_hot | 67.11 GHz at slow_hot, 1.65 V; no corner locks at 0.5 V |
 | f_max | 90 GHz max | 88.10 GHz at fast_cold | 74.42 GHz at fast_cold, 2.8 V |
 | target_high | 81 GHz min | 82.86 GHz at slow_hot | 69.39 GHz at slow_hot, 2.8 V |
 | tuning_range | 5% min | 10.5% at tt | 3.9% between 1.65 and 2.8 V at tt |
